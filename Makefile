@@ -1,0 +1,43 @@
+# Beawick receiver: netlists, logic builds, benches and sign-off
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := rx_rectifier rx_level_shifter rx_amp_stage1 rx_amp_stage rx_envelope
+CONFIG := signoff/beawick.toml
+CORNER ?= tt
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VVP := build/rtl/rx_sequencer.vvp build/bench/tx_model.vvp
+
+.PHONY: all netlists logic packet test signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and one undo buffer in memory per run
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+logic: $(VVP)
+
+build/rtl/%.vvp: rtl/%.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/bench/%.vvp: benches/%.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+packet: all
+	signoff sim $(CONFIG) packet --corner $(CORNER)
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
