@@ -35,6 +35,7 @@ packet: all
 	signoff sim $(CONFIG) packet --corner $(CORNER)
 
 test: all
+	tclsh tests/all.tcl
 	@echo '--- signoff/pending'
 	@cat signoff/pending
 	signoff run $(CONFIG)
