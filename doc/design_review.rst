@@ -38,7 +38,7 @@ The receiver plan was reviewed against the specification before any design work.
      - serious
      - SETTLE holds det_rst one more cycle
      - packet first_bit and bit_errors (open)
-   * - L3 skew ceiling judged at DC
+   * - L3 and B2 skew ceiling judged at DC, without the bandwidth to reach it
      - serious
      - threshold judged on transient lobes, ceiling 40 mV
      - model transistor bisection; decode at ss_cold (open)
