@@ -22,7 +22,7 @@ Only the project frame is in place: the locked limits, the sign-off configuratio
 |---|---|---|---|---|
 | every row of `signoff/beawick.limits.toml` | as locked | none yet | none | not run |
 
-The channel constant `kchan` (first peak at rx_in per volt of transmitter step, 0.05345) comes from an antenna-only ngspice transient with a 0.5 ns step edge. The same run gave a second lobe of -0.0649 V/V and a third of 0.0464 V/V.
+The channel constant `kchan` (first peak at rx_in per volt of transmitter step, 0.05345) comes from an antenna-only ngspice transient with a 0.5 ns step edge. The channel-amplitude test of `make test` (deck `tests/cases/channel_amplitude.sp`) checks it against 100 mV within 2 mV. The first antenna-only run also gave a second lobe of -0.0649 V/V and a third of 0.0464 V/V.
 
 ## Tools
 
