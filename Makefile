@@ -3,6 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := rx_rectifier rx_level_shifter rx_amp_stage1 rx_amp_stage rx_envelope
 CONFIG := signoff/beawick.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 # Only the leaf schematics drawn so far; signoff/pending lists the rest
@@ -38,7 +39,7 @@ test: all
 	tclsh tests/all.tcl
 	@echo '--- signoff/pending'
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 signoff: all
 	signoff run $(CONFIG)
