@@ -1,5 +1,6 @@
 // Bench-only transmitter. A wake burst of one edge every 50 ns from 1 us until
 // wake rises, then quiet, then the 32-bit NRZ pattern from 190 ns after wake.
+// The burst line keeps its last level, since a step back to 0 would be one more wavelet.
 `timescale 1ns/1ps
 module tx_model (
   input  logic wake,
@@ -19,7 +20,6 @@ module tx_model (
       burst = ~burst;
       #(SLOT_NS);
     end
-    burst = 1'b0;
   end
 
   // one frame per wake
