@@ -21,6 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+	@! grep -Eqw 'net[0-9]+' $@ || { echo "$*: a pin sits on a net of its own (net<N>)"; rm -f $@; exit 1; }
 
 logic: $(VVP)
 
