@@ -21,6 +21,8 @@ test channel-missing-deck {a missing deck fails} -body {
   largest_excursion [file join $cases no_such_deck.sp]
 } -returnCodes error -match glob -result *
 
+source [file join [configure -testdir] decode.tcl]
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 cleanupTests
