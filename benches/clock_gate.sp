@@ -33,9 +33,10 @@ rwake wake_source wake 1k
 
 * detector stand-in
 * A kit latch that the bench sets and det_rst clears, as the envelope detector would be,
-* or'd with a level that holds det high whatever det_rst does. Frame 1 has a pulse 10 ps
+* or'd with a level that holds det high whatever det_rst does. It has a supply of its own
+* to keep it out of the current figures. Frame 1 has a pulse that reaches the bridge just
 * ahead of a gated edge, one mid-cycle, then det stuck high for three edges. Frame 2 has a
-* pulse 10 ps behind a gated edge, then det stuck. Frame 3 has det stuck only.
+* pulse just behind a gated edge, then det stuck. Frame 3 has det stuck only.
 vset set_source 0 pwl 0 0
 + {tdet_setup - 0.25n} 0 {tdet_setup + 0.25n} {vdd} {tdet_setup + 3n} {vdd} {tdet_setup + 3.5n} 0
 + 345n 0 345.5n {vdd} 348n {vdd} 348.5n 0
@@ -46,9 +47,10 @@ vstuck stuck_source 0 pwl 0 0
 + 965n 0 965.5n {vdd} 1025n {vdd} 1025.5n 0
 + 1545n 0 1545.5n {vdd} 1605n {vdd} 1605.5n 0
 rstuck stuck_source det_stuck 1k
-xdet_hold det_rst det_hold_b vss vss vdd vdd det_hold sky130_fd_sc_hd__nor2_1
-xdet_hold_b det_set det_hold vss vss vdd vdd det_hold_b sky130_fd_sc_hd__nor2_1
-xdet_or det_hold det_stuck vss vss vdd vdd det sky130_fd_sc_hd__or2_1
+vvdd_detector vdd_detector 0 {vdd}
+xdet_hold det_rst det_hold_b vss vss vdd_detector vdd_detector det_hold sky130_fd_sc_hd__nor2_1
+xdet_hold_b det_set det_hold vss vss vdd_detector vdd_detector det_hold_b sky130_fd_sc_hd__nor2_1
+xdet_or det_hold det_stuck vss vss vdd_detector vdd_detector det sky130_fd_sc_hd__or2_1
 
 xlogic vdd vss clk rst_n wake det pre pre_b off det_rst wake_clr rx_edge rx_data rx_logic
 
