@@ -37,7 +37,7 @@ PRECHARGE starts by the third gated edge after wake. In ARMED one flop (det_q) s
 | sequencer_sim | `tb/rx_sequencer_tb.sv` in Icarus: seven frames without a reset, the first ending in 1, det stuck high, the quiet and frame limits, a restart from DISCHARGE and a short wake pulse | failures |
 | sequencer_reset | `tb/rx_sequencer_reset_tb.sv` in Icarus: every output sampled from the reset onwards | unknown_outputs |
 
-The det setup offsets of clock_gate are set for the typical corner. At the other corners the same pulses land a few tens of picoseconds to either side of the edge, which still checks that a single capture follows.
+The det offsets of clock_gate are set for the typical corner, where one pulse reaches the bridge 3 ps ahead of its gated edge and the other 19 ps behind. The gate delay moves with the corner (0.92 ns at ss_cold, 0.44 ns at ff_hot), so at ss_cold both pulses land about 0.2 ns ahead of their edges and at ff_hot both land 30 to 60 ps behind. Only tt puts one on each side, and every corner still checks that a single capture follows.
 
 The clock_gate bench uses a stand-in for the detector: a nor2 latch that the bench sets and det_rst clears, or'd with a level that holds det high. Its current figures are for rx_logic's own cells, with the sequencer left out because it is co-simulated, and with 60 fF on the gated clock as an estimate of the sequencer's clock tree.
 
