@@ -42,13 +42,16 @@ run
 
 let half = v(vdd_dc)[0] / 2
 let wake_line = v(wake)
+* a failed meas keeps the old value, so no wake leaves wake_at at 0 and no current is printed
+let wake_at = 0
 meas tran wake_at when wake_line=$&half rise=1
-if wake_at > 0
+if wake_at gt 0
   let from = wake_at + 200n
   let to = wake_at + 1.8u
   meas tran supply_avg avg i(vsupply) from=$&from to=$&to
   let receive = -supply_avg * 1e6
   echo "i_receive_ua = $&receive"
+  echo "note: i_receive_ua is the supply current from 200 ns to 1.8 us after wake, without the co-simulated sequencer"
 end
 
 * the decoder (benches/decode.tcl) reads this file; tx_data is the transmitter's data line on the supply scale
