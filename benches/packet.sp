@@ -26,7 +26,7 @@ atx [wake_digital] [burst_digital data_digital] tx_model
 .model tx_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/tx_model.vvp"]
 atx_dac [burst_digital data_digital] [burst_line data_line] tx_dac
 .model tx_dac dac_bridge(out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n)
-btx tx 0 v=(v(burst_line)*aburst + v(data_line)*adata)/kchan
+btx tx 0 v=(v(burst_line)*{aburst} + v(data_line)*{adata})/{kchan}
 xchannel tx rx_in channel
 
 xdut vdd 0 rx_in clk rst_n wake rx_edge rx_data beawick_rx
