@@ -8,7 +8,7 @@ CORNER ?= tt
 
 # Only the leaf schematics drawn so far; signoff/pending lists the rest
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard $(CELLS:%=xschem/%.sch)))
-VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv)) build/bench/tx_model.vvp
+VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 
 .PHONY: all netlists logic packet test signoff clean
 
@@ -26,10 +26,6 @@ build/xschem/%.spice: xschem/%.sch
 logic: $(VVP)
 
 build/rtl/%.vvp: rtl/%.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
-
-build/bench/%.vvp: benches/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 

@@ -1,6 +1,7 @@
 * Packet: wake on a 250 mV burst, 32 bits at adata, quiet until asleep
 
 .include channel.sp
+.include transmitter.sp
 .include ../spice/beawick_rx.sp
 .include ../spice/rx_core.sp
 .include ../spice/rx_logic.sp
@@ -19,14 +20,8 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 30n 0 30.5n {vdd})
 rrst rst_source rst_n 1k
 
-* bench transmitter: burst and data lines through d_cosim, steps with 0.5 ns edges behind 50 ohm
-awake_adc [wake] [wake_digital] tx_adc
-.model tx_adc adc_bridge(in_low=0.9 in_high=0.9)
-atx [wake_digital] [burst_digital data_digital] tx_model
-.model tx_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/bench/tx_model.vvp"]
-atx_dac [burst_digital data_digital] [burst_line data_line] tx_dac
-.model tx_dac dac_bridge(out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n)
-btx tx 0 v=(v(burst_line)*{aburst} + v(data_line)*{adata})/{kchan}
+* bench transmitter and channel
+xtransmitter wake tx transmitter
 xchannel tx rx_in channel
 
 xdut vdd 0 rx_in clk rst_n wake rx_edge rx_data beawick_rx
@@ -37,7 +32,7 @@ cload_data rx_data 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vdd_dc) i(vsupply) v(wake) v(rx_edge) v(rx_data) v(xdut.off) v(data_line) v(rx_in)
+save v(vdd) v(vdd_dc) i(vsupply) v(wake) v(rx_edge) v(rx_data) v(xdut.off) v(xtransmitter.data) v(rx_in)
 run
 
 let half = v(vdd_dc)[0] / 2
@@ -58,7 +53,7 @@ end
 set wr_singlescale
 set wr_vecnames
 let wake = v(wake)
-let tx_data = v(data_line) * 2 * half
+let tx_data = v(xtransmitter.data) * 2 * half
 let rx_edge = v(rx_edge)
 let rx_data = v(rx_data)
 let off = v(xdut.off)
