@@ -1,7 +1,10 @@
 Design review
 =============
 
-The receiver plan was reviewed against the specification before any design work. Each finding is listed with its fix. No circuit is built yet, so every covering run is still open in ``signoff/pending``.
+The receiver plan was reviewed against the specification before any design work, and read again twice as it changed. Each finding below gives its failing case, the fix in the design, and the run that covers it. A covering run that is not built yet, or a row that it does not meet yet, stands in ``signoff/pending``.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -12,61 +15,117 @@ The receiver plan was reviewed against the specification before any design work.
      - Covering run
    * - O1 stage 1 starves at ss_cold on standard devices
      - serious
-     - LVT devices, gm of 1 mS or more and C_out/gm under 0.15 ns at ss_cold
-     - packet at ss_cold; precharge prints stage-1 current and gm (open)
+     - LVT stage 1, gm of 1 mS or more at ss_cold
+     - precharge prints stage-1 current, gm and tau1; packet at ss_cold
    * - O2 level shifter has no low-voltage domain
      - serious
      - bias made from vdd inside the cell, input stage trips on a ratio of like devices
-     - power_up_wake and wake_time (open)
+     - power_up (power_up_wake) and wake
    * - O3 SLEEP burns current in the detector
      - serious
-     - every core gate at a rail in SLEEP, detector input inactive
-     - standby, current per block (open)
+     - every core gate at a rail in SLEEP, detector input at its inactive level
+     - standby, current per block
    * - O4 packet run ends before sleep
      - serious
-     - 12 us run, a missing return to sleep counts as a frame error
-     - packet (open)
+     - 12 us run, a missing return to sleep is a frame error
+     - packet (decoder test ``decode-no-sleep``)
    * - O5 RC filter bound pointed the wrong way
      - serious
-     - tau of 20 ns or more, bounded above by precharge settling, second filter for stages 2 and 3
-     - decode_ripple at two phases; precharge_settling (open)
+     - tau of 20 ns or more, settled within 2 mV by the end of precharge, second filter for stages 2 and 3
+     - precharge prints each filter's tau; decode_ripple at two phases; precharge_settling
    * - L1 stuck awake in ARMED
      - serious
-     - ARMED ends after 5 us or on captures at two consecutive edges
-     - sequencer_bench; no_false_detect (open)
+     - ARMED ends after 250 cycles or on det_q high at two consecutive edges
+     - sequencer_sim (det held high); clock_gate; no_false_detect
    * - L2 detector catches the release transient
      - serious
      - SETTLE holds det_rst one more cycle
-     - packet first_bit and bit_errors (open)
+     - packet first_bit and bit_errors
    * - L3 and B2 skew ceiling judged at DC, without the bandwidth to reach it
      - serious
-     - threshold judged on transient lobes, ceiling 40 mV
-     - model transistor bisection; decode at ss_cold (open)
+     - stage 1 output time constant under 0.4 ns, threshold judged on transient lobes
+     - precharge prints tau1; wavelet bench bisects the smallest wavelet of each polarity
    * - L4 a 100 mV burst creeps up to wake
      - serious
-     - defined bleed on the hold, trip set against the settled hold
-     - no_wake_100mv prints final hold and slope (open)
+     - the discharge NMOS's leakage is a defined bleed, the trip is set against the settled hold
+     - false_wake prints the final hold and its slope
    * - L5 a burst that starts in DISCHARGE waits 320 ns
      - minor
      - wake designed to 4.6 us
-     - wake_time (open)
+     - wake prints the hold at 4.6 us
    * - L6 ripple phase fixed against the clock
      - minor
      - decode_ripple at two phases
-     - decode_ripple (open)
+     - packet with ripple_phase 0 and 0.5
    * - B1 wake window empty with a threshold-voltage trip
      - serious
-     - trip on a subthreshold current ratio, hold and trip tabulated per corner
-     - wake_time and no_wake_100mv at every corner (open)
+     - trip on a subthreshold current ratio, hold and trip per corner
+     - wake and false_wake at every corner
    * - B3 skew floor short of the offset budget
      - serious
-     - floor 25 mV, stages 2 and 3 on their own filter
-     - no_false_detect and decode_ripple (open)
+     - stages 2 and 3 on their own filter, static floor of 17 mV listed item by item
+     - precharge prints the static skew; no_false_detect; decode_ripple
    * - B4 filter drop rule used the wrong figure
      - minor
      - bound the change of current across release times R
-     - precharge_settling (open)
-   * - channel lobes: the antenna-only run gives a second lobe of 1.21 times the first, not 0.73
+     - precharge prints the vdda1 step across release
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1 the channel's second lobe is the largest (+0.0535, -0.0649, +0.0464 V/V), so a wavelet scaled by its first lobe peaks 21% high
+     - serious
+     - amplitude is the largest excursion at rx_in with the receiver removed, ``kchan`` = 0.0649 V/V, budgets use the weaker lobe at 0.82
+     - ``channel-amplitude`` test; every wake and decode row
+   * - C2 rx_data is not cleared between frames, so a frame after one ending in 1 comes out inverted
+     - serious
+     - PRECHARGE clears rx_data
+     - sequencer_sim sends frames without a reset, the first ending in 1; clock_gate checks rx_data after a restart
+   * - C3 det sampled by several registers, which can split at the setup limit
+     - serious
+     - det_q alone samples det; rx_edge, rx_data, the counters, the state and det_rst follow det_q
+     - clock_gate with det just ahead of and just behind a gated edge
+   * - C4 a runt clock pulse at the end of DISCHARGE can leave the core biased with the clock stopped
+     - serious
+     - wake latch (two kit nor2), enable is the latch OR busy, DISCHARGE goes straight to PRECHARGE while wake is synchronised high, busy falls at an edge where no other flop changes
+     - clock_gate with wake falling 0.1 ns after an edge in SLEEP and at the end of DISCHARGE
+   * - C5 the skew floor was set against 500 MHz lobes, while the slow errors see the full static gain
+     - serious
+     - two bounds, a static skew of 17 to 36 mV and a transient threshold under 70 mV (45 mV at tt); the skew is a fixed charge on stage 1's gate
+     - precharge prints the static skew; wavelet bisects the transient threshold; model_agreement stays pending
+   * - R1 to R5 of the plan's own second reading (skew window, skew supply step, short wake pulse, loaded false-wake amplitude, busy in SLEEP)
+     - serious (R1), minor (others)
+     - as the plan gives them
+     - precharge; clock_gate; false_wake prints the loaded pin peak
+
+Review of the sequencer as built
+--------------------------------
+
+The wake latch's clear was changed from the plan, because a clear that follows the second synchroniser flop loops while wake stays high. The latch is now held clear from the second cycle of PRECHARGE until four cycles before DISCHARGE ends. That change was read once by a fresh reviewer, on paper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1 wake still high 240 ns into DISCHARGE sets the latch again and adds an empty frame of about 3 us, so the packet may not be asleep by 12 us
+     - serious
+     - wake must fall within 200 ns of wake_clr at every corner
+     - wake prints ``wake_fall_ns``; packet counts a missing return to sleep as a frame error
+   * - S2 busy sampling the latch would let a runt reach a flop whose D differs from Q
      - minor
-     - none needed, the weakest lobe is the first, which sets the amplitude
-     - channel-amplitude test in ``tests/all.tcl``
+     - none needed, busy's D is formed from the state and the two synchroniser flops only
+     - clock_gate
+   * - S3 a metastable det_q passes a short det_rst pulse that can clear the detector before the next edge captures it
+     - minor
+     - none yet; the rate was estimated on paper at about 1e-5 a wavelet at ss_cold
+     - open, listed in ``signoff/pending``
