@@ -1,0 +1,37 @@
+* rx_core: precharge amplifier, buffers and envelope detector
+
+.subckt rx_core vdd vss in det pre pre_b off det_rst
+
+* supply filters
+* Each keeps tau near 24 ns at tt: long enough for the ripple, short enough that the drop
+* has settled within 2 mV by the end of precharge.
+xr1 vdd vdda1 vss sky130_fd_pr__res_high_po w=5.73 l=2.4
+xc1 vdda1 vss sky130_fd_pr__cap_mim_m3_1 w=243 l=243
+xr2 vdd vdda2 vss sky130_fd_pr__res_high_po w=2.85 l=2.4
+xc2 vdda2 vss sky130_fd_pr__cap_mim_m3_1 w=172 l=172
+
+* amplifier
+xstage1 vdda1 vss in out1 pre pre_b off rx_amp_stage1
+xstage2 vdda2 vss out1 out2 pre pre_b off rx_amp_stage
+xstage3 vdda2 vss out2 out3 pre pre_b off rx_amp_stage
+
+* buffers
+* The first inverter is long because it sits at the trip of stage 3 through precharge.
+xbuf1n buf1 out3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuf1p buf1 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbuf2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuf2p buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbuf3n env_in buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbuf3p env_in buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* detector
+xenv vdd vss env_in det_rst det rx_envelope
+
+* wire estimates
+cw_in in vss 10f
+cw_out1 out1 vss 2f
+cw_out2 out2 vss 2f
+cw_out3 out3 vss 2f
+cw_env env_in vss 3f
+cw_det det vss 5f
+.ends rx_core
