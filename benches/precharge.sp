@@ -10,13 +10,13 @@ Precharge amplifier: loop gain of each shorted stage, then settling from off
 .subckt stage1_open vdda vss in out pre pre_b off gate gin
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xskp skew pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xskn skew pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends
 
 .subckt stage_open vdda vss in out pre pre_b off gate gin
@@ -42,6 +42,7 @@ vss vss 0 0
 vpre_ac pre_ac 0 {vdd}
 vpreb_ac preb_ac 0 0
 voff_ac off_ac 0 0
+vac vac 0 {vdd}
 vsup1 vsup1 0 {vdd}
 vsup2 vsup2 0 {vdd}
 vsup3 vsup3 0 {vdd}
@@ -51,29 +52,29 @@ xa1 vsup1 vss rx_a a1 pre_ac preb_ac off_ac ga1 gia1 stage1_open
 via1 gia1 ga1 dc 0 ac 0
 iia1 0 ga1 dc 0 ac 0
 cwa1 a1 vss 2f
-xa2 vdd vss a1 a2 pre_ac preb_ac off_ac rx_amp_stage
-xa3 vdd vss a2 a3 pre_ac preb_ac off_ac rx_amp_stage
-xla a3 vdd vss buffer_load
+xa2 vac vss a1 a2 pre_ac preb_ac off_ac rx_amp_stage
+xa3 vac vss a2 a3 pre_ac preb_ac off_ac rx_amp_stage
+xla a3 vac vss buffer_load
 
 xtx_b 0 rx_b channel
-xb1 vdd vss rx_b b1 pre_ac preb_ac off_ac rx_amp_stage1
+xb1 vac vss rx_b b1 pre_ac preb_ac off_ac rx_amp_stage1
 cwb1 b1 vss 2f
 xb2 vsup2 vss b1 b2 pre_ac preb_ac off_ac gb2 gib2 stage_open
 vib2 gib2 gb2 dc 0 ac 0
 iib2 0 gb2 dc 0 ac 0
 cwb2 b2 vss 2f
-xb3 vdd vss b2 b3 pre_ac preb_ac off_ac rx_amp_stage
-xlb b3 vdd vss buffer_load
+xb3 vac vss b2 b3 pre_ac preb_ac off_ac rx_amp_stage
+xlb b3 vac vss buffer_load
 
 xtx_c 0 rx_c channel
-xc1 vdd vss rx_c c1 pre_ac preb_ac off_ac rx_amp_stage1
-xc2 vdd vss c1 c2 pre_ac preb_ac off_ac rx_amp_stage
+xc1 vac vss rx_c c1 pre_ac preb_ac off_ac rx_amp_stage1
+xc2 vac vss c1 c2 pre_ac preb_ac off_ac rx_amp_stage
 cwc2 c2 vss 2f
 xc3 vsup3 vss c2 c3 pre_ac preb_ac off_ac gc3 gic3 stage_open
 vic3 gic3 gc3 dc 0 ac 0
 iic3 0 gc3 dc 0 ac 0
 cwc3 c3 vss 2f
-xlc c3 vdd vss buffer_load
+xlc c3 vac vss buffer_load
 
 * stage 1 released, for its loaded output pole
 * The big inductor holds the inverter at its own trip for the operating point and opens
@@ -81,15 +82,15 @@ xlc c3 vdd vss buffer_load
 vpre_off pre_off 0 0
 vpreb_off preb_off 0 {vdd}
 xtx_d 0 rx_d channel
-xd1 vdd vss rx_d d1 pre_off preb_off off_ac gd1 gid1 stage1_open
+xd1 vac vss rx_d d1 pre_off preb_off off_ac gd1 gid1 stage1_open
 lbias d1 gid1 1g
 cdrive drive gid1 1
 vdrive drive 0 dc 0 ac 0
 rfloat1 gd1 d1 1t
 cwd1 d1 vss 2f
-xd2 vdd vss d1 d2 pre_off preb_off off_ac gd2 gd2 stage_open
+xd2 vac vss d1 d2 pre_off preb_off off_ac gd2 gd2 stage_open
 rfloat2 gd2 d2 1t
-xd3 vdd vss d2 d3 pre_ac preb_ac off_ac rx_amp_stage
+xd3 vac vss d2 d3 pre_ac preb_ac off_ac rx_amp_stage
 
 * settling chain: rx_core behind the antenna, controls through kit cells
 xchannel tx rx_in channel
@@ -199,7 +200,13 @@ echo "loop_unity_hz = $&fu1 $&fu2 $&fu3"
 echo "loop_margin_deg = $&pm1 $&pm2 $&pm3"
 echo "phase_margin_deg = $&pm_worst"
 
-* settling from off
+* settling from off, with the small-signal chains unpowered
+alter vac dc = 0
+alter vsup1 dc = 0
+alter vsup2 dc = 0
+alter vsup3 dc = 0
+alter vpre_ac dc = 0
+alter vpreb_off dc = 0
 tran 0.05n 260n
 let tpre = 30n
 let trel = 130n

@@ -29,8 +29,8 @@ C {lab_pin.sym} 220 -130 0 0 {name=l12 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 -100 0 0 {name=l13 sig_type=std_logic lab=vdda}
 T {LVT inverter, about 200 uA at tt and 1 mS at ss_cold} 240 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M2
-L=0.25
-W=4
+L=0.15
+W=2.6
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1020 530 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M8
 L=1
-W=1.5
+W=1.8
 nf=1
 mult=1
 model=pfet_01v8
