@@ -4,9 +4,9 @@ Armed and quiet: rx_core behind the antenna, precharge, then 2 us armed with inp
 .include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Input noise in series with rx_in, seeded. The 0.3 mV rms is an estimate from .noise: the
-* .noise run below prints the noise on stage 1's gate while precharged (10 MHz to 2 GHz), which
-* this deck has to stay above.
+* Input noise in series with rx_in, seeded. The 0.3 mV rms is an estimate from .noise. The
+* .noise run below prints the noise left on stage 1's gate by precharge (about 60 uV), and
+* stage 1 referred to its input while armed adds about 0.15 mV over its bandwidth.
 .param noise_rms=0.3m
 
 vdd vdd 0 {vdd}
@@ -40,9 +40,9 @@ xn2 vdd vss n1 n2 pre_n preb_n off_n rx_amp_stage
 
 .control
 set num_threads=1
-noise v(n1) vtx_n dec 20 10meg 2g
+noise v(xn1.gate) vtx_n dec 10 1meg 10g
 setplot noise2
-let vin_rms_uv = sqrt(onoise_total)*1e6
+let vin_rms_uv = onoise_total*1e6
 set vin_rms_uv = $&vin_rms_uv
 setplot const
 
@@ -74,7 +74,7 @@ let armed_ua = -i_armed*1e6
 echo "false_detections = $&count"
 echo "stage1_least_margin_mv = $&margin_mv"
 echo "hold_peak_mv = $&hold_mv"
-echo "input_noise_estimate_uv_rms = $vin_rms_uv"
+echo "gate_noise_precharged_uv_rms = $vin_rms_uv"
 echo "core_sleep_current_na = $&sleep_na"
 echo "core_armed_current_ua = $&armed_ua"
 .endc

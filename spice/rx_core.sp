@@ -16,9 +16,10 @@ xstage2 vdda2 vss out1 out2 pre pre_b off rx_amp_stage
 xstage3 vdda2 vss out2 out3 pre pre_b off rx_amp_stage
 
 * buffers
-* The first inverter is long because it sits at the trip of stage 3 through precharge.
-xbuf1n buf1 out3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbuf1p buf1 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The first inverter sits at the trip of stage 3 through precharge and SETTLE and draws about
+* 100 uA there, but it must pass a pulse of a few hundred picoseconds, so it is not starved.
+xbuf1n buf1 out3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuf1p buf1 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbuf2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuf2p buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbuf3n env_in buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -105,7 +105,7 @@ C {lab_pin.sym} 1020 530 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M8
 L=1
-W=1.8
+W=1.6
 nf=1
 mult=1
 model=pfet_01v8

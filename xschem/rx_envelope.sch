@@ -11,7 +11,7 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=rst}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=det}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l8 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 0 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {rectifier, diode-connected LVT} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l10 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {hold capacitor} 40 290 0 0 0.2 0.2 {}
