@@ -9,29 +9,29 @@ Precharge amplifier: loop gain of each shorted stage, then settling from off
 * out as gin so that the loop can be broken between the switch side and the inverter.
 .subckt stage1_open vdda vss in out pre pre_b off gate gin
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xskp skew pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xskn skew pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115
+xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xskp skew pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xskn skew pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1812 nrs=0.1812
 .ends
 
 .subckt stage_open vdda vss in out pre pre_b off gate gin
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38
-xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
+xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.35 as=0.35 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 .ends
 
 * buffer input, the load of stage 3
 .subckt buffer_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 .ends
 
 vdd vdd 0 {vdd}
@@ -46,18 +46,20 @@ vac vac 0 {vdd}
 vsup1 vsup1 0 {vdd}
 vsup2 vsup2 0 {vdd}
 vsup3 vsup3 0 {vdd}
+vleaf1 vleaf1 0 {vdd}
+vleaf2 vleaf2 0 {vdd}
 
 xtx_a 0 rx_a channel
 xa1 vsup1 vss rx_a a1 pre_ac preb_ac off_ac ga1 gia1 stage1_open
 via1 gia1 ga1 dc 0 ac 0
 iia1 0 ga1 dc 0 ac 0
 cwa1 a1 vss 2f
-xa2 vac vss a1 a2 pre_ac preb_ac off_ac rx_amp_stage
+xa2 vleaf2 vss a1 a2 pre_ac preb_ac off_ac rx_amp_stage
 xa3 vac vss a2 a3 pre_ac preb_ac off_ac rx_amp_stage
 xla a3 vac vss buffer_load
 
 xtx_b 0 rx_b channel
-xb1 vac vss rx_b b1 pre_ac preb_ac off_ac rx_amp_stage1
+xb1 vleaf1 vss rx_b b1 pre_ac preb_ac off_ac rx_amp_stage1
 cwb1 b1 vss 2f
 xb2 vsup2 vss b1 b2 pre_ac preb_ac off_ac gb2 gib2 stage_open
 vib2 gib2 gb2 dc 0 ac 0
@@ -115,6 +117,12 @@ let i1 = -i(vsup1)
 let gm1 = @m.xa1.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xa1.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds1 = @m.xa1.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xa1.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
 let i23 = -i(vsup2) - i(vsup3)
+
+* the open copies must draw what the cells draw
+let copy1_pct = 100*abs(i(vsup1)/i(vleaf1) - 1)
+let copy2_pct = 100*abs(i(vsup2)/i(vleaf2) - 1)
+let copy_pct = max(copy1_pct, copy2_pct)
+set copy_pct = $&copy_pct
 let i1_ua = i1*1e6
 let gm1_ms = gm1*1e3
 let i23_ua = i23*1e6
@@ -189,6 +197,7 @@ end
 if pm3 < pm_worst
   let pm_worst = pm3
 end
+echo "open_copy_current_error_pct = $copy_pct"
 echo "stage1_current_ua = $i1_ua"
 echo "stage23_current_ua = $i23_ua"
 echo "stage1_gm_ms = $gm1_ms"
@@ -205,6 +214,8 @@ alter vac dc = 0
 alter vsup1 dc = 0
 alter vsup2 dc = 0
 alter vsup3 dc = 0
+alter vleaf1 dc = 0
+alter vleaf2 dc = 0
 alter vpre_ac dc = 0
 alter vpreb_off dc = 0
 tran 0.05n 260n

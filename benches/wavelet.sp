@@ -8,19 +8,20 @@ vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd}
 vss vss 0 0
 
-* transmitter: a rising step at 450 ns and a falling one at 500 ns, amplitudes set from .control
-vstep_rise step_rise 0 pwl(0 0 450n 0 450.5n 1)
-vstep_fall step_fall 0 pwl(0 0 500n 0 500.5n 1)
+* transmitter: a rising step 10 ns after listening starts and a falling one 50 ns later,
+* amplitudes set from .control
+vstep_rise step_rise 0 pwl(0 0 440n 0 440.5n 1)
+vstep_fall step_fall 0 pwl(0 0 490n 0 490.5n 1)
 vamp_rise amp_rise 0 0.1
 vamp_fall amp_fall 0 0.1
 btx tx 0 v = (v(amp_rise)*v(step_rise) - v(amp_fall)*v(step_fall))/kchan
 xchannel tx rx_in channel
 xcore vdd_core vss rx_in det pre pre_b off det_rst rx_core
 
-* controls through kit cells as in armed_quiet, det_rst 10 ns after each wavelet's slot
+* controls through kit cells as in armed_quiet, det_rst for 10 ns from 20 ns after each wavelet
 voff_src off_src 0 pulse(0 {vdd} 300n 0.2n 0.2n 10u 20u)
 vpre_src pre_src 0 pulse({vdd} 0 310n 0.2n 0.2n 100n 20u)
-vrst_src rst_src 0 pwl(0 0 430n 0 430.2n {vdd} 470n {vdd} 470.2n 0 480n 0 480.2n {vdd} 520n {vdd} 520.2n 0 530n 0 530.2n {vdd})
+vrst_src rst_src 0 pwl(0 0 430n 0 430.2n {vdd} 460n {vdd} 460.2n 0 470n 0 470.2n {vdd} 510n {vdd} 510.2n 0 520n 0 520.2n {vdd})
 xoff_drv off_src vss vss vdd vdd off sky130_fd_sc_hd__inv_2
 xpre_drv pre_src vss vss vdd vdd pre sky130_fd_sc_hd__inv_2
 xpreb_drv pre vss vss vdd vdd pre_b sky130_fd_sc_hd__inv_2
@@ -31,13 +32,13 @@ set num_threads=1
 save v(det) v(rx_in) i(vcore)
 
 * 100 mV wavelets: delay from the transmitter edge to det, and det cleared by det_rst
-tran 0.1n 560n
-meas tran t_rise_det when v(det)=0.9 rise=1 from=450n
-meas tran t_fall_det when v(det)=0.9 rise=2 from=450n
-meas tran det_cleared find v(det) at=490n
-meas tran i_listen avg i(vcore) from=440n to=449n
-let delay_rise = (t_rise_det - 450n)*1e9
-let delay_fall = (t_fall_det - 500n)*1e9
+tran 0.1n 540n
+meas tran t_rise_det when v(det)=0.9 rise=1 from=440n
+meas tran t_fall_det when v(det)=0.9 rise=2 from=440n
+meas tran det_cleared find v(det) at=485n
+meas tran i_listen avg i(vcore) from=431n to=439n
+let delay_rise = (t_rise_det - 440n)*1e9
+let delay_fall = (t_fall_det - 490n)*1e9
 let cleared = det_cleared lt 0.2
 let listen_ua = -i_listen*1e6
 echo "det_delay_rise_ns = $&delay_rise"
@@ -58,9 +59,9 @@ repeat 8
   set try_fall = $&try
   alter vamp_rise dc = $try_rise
   alter vamp_fall dc = $try_fall
-  tran 0.1n 560n
-  meas tran peak_rise max v(det) from=450n to=470n
-  meas tran peak_fall max v(det) from=500n to=520n
+  tran 0.1n 540n
+  meas tran peak_rise max v(det) from=440n to=460n
+  meas tran peak_fall max v(det) from=490n to=510n
   if peak_rise > 0.9
     set high_rise = $try_rise
   else

@@ -6,9 +6,9 @@
 * Each keeps tau near 24 ns at tt: long enough for the ripple, short enough that the drop
 * has settled within 2 mV by the end of precharge.
 xr1 vdd vdda1 vss sky130_fd_pr__res_high_po w=5.73 l=2.4
-xc1 vdda1 vss sky130_fd_pr__cap_mim_m3_1 w=261 l=261
+xc1 vdda1 vss sky130_fd_pr__cap_mim_m3_1 w=264 l=264
 xr2 vdd vdda2 vss sky130_fd_pr__res_high_po w=2.85 l=2.4
-xc2 vdda2 vss sky130_fd_pr__cap_mim_m3_1 w=186 l=186
+xc2 vdda2 vss sky130_fd_pr__cap_mim_m3_1 w=188 l=188
 
 * amplifier
 xstage1 vdda1 vss in out1 pre pre_b off rx_amp_stage1
