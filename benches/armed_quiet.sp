@@ -49,6 +49,7 @@ setplot const
 save v(det) v(xcore.xstage1.gate) v(xcore.xenv.hold) i(vcore) v(rx_in)
 tran 0.5n 2.45u
 meas tran i_sleep avg i(vcore) from=100n to=290n
+meas tran i_precharge avg i(vcore) from=340n to=410n
 meas tran i_armed avg i(vcore) from=600n to=2.4u
 meas tran g1_trip find v(xcore.xstage1.gate) at=409n
 meas tran g1_peak max v(xcore.xstage1.gate) from=500n to=2.43u
@@ -71,11 +72,13 @@ let margin_mv = (g1_trip - g1_peak)*1e3
 let hold_mv = hold_peak*1e3
 let sleep_na = -i_sleep*1e9
 let armed_ua = -i_armed*1e6
+let precharge_ua = -i_precharge*1e6
 echo "false_detections = $&count"
 echo "stage1_least_margin_mv = $&margin_mv"
 echo "hold_peak_mv = $&hold_mv"
 echo "gate_noise_precharged_uv_rms = $vin_rms_uv"
 echo "core_sleep_current_na = $&sleep_na"
+echo "core_precharge_current_ua = $&precharge_ua"
 echo "core_armed_current_ua = $&armed_ua"
 .endc
 .end
