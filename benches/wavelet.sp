@@ -47,6 +47,7 @@ echo "det_cleared = $&cleared"
 echo "core_listen_current_ua = $&listen_ua"
 
 * smallest firing amplitude of each polarity by bisection, both in the same runs
+* A wavelet counts only if det rises within 10 ns of its edge.
 * The bounds live in shell variables because every tran starts a new plot.
 set low_rise = 0.005
 set high_rise = 0.1
@@ -60,8 +61,8 @@ repeat 8
   alter vamp_rise dc = $try_rise
   alter vamp_fall dc = $try_fall
   tran 0.1n 540n
-  meas tran peak_rise max v(det) from=440n to=460n
-  meas tran peak_fall max v(det) from=490n to=510n
+  meas tran peak_rise max v(det) from=440n to=450n
+  meas tran peak_fall max v(det) from=490n to=500n
   if peak_rise > 0.9
     set high_rise = $try_rise
   else

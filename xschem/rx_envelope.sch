@@ -52,18 +52,19 @@ C {lab_pin.sym} 780 -100 0 0 {name=l17 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 -130 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -100 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {weak pull-up puts the trip well below the hold level} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=M4
 L=0.15
-W=0.84
+W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 70 0 0 {name=l20 sig_type=std_logic lab=shape}
 C {lab_pin.sym} 780 100 0 0 {name=l21 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 130 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {LVT so that a hold charged by one short pulse still trips it} 840 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M5
 L=0.15
 W=1.26
