@@ -10,7 +10,7 @@ The skew is a PMOS capacitor (1.6/1 um, in its own well) between the gate and a 
 
 ## Stages 2 and 3, buffers and detector
 
-Stages 2 and 3 are the same cell without the skew, at about 60 uA each while precharged (PMOS 2.4/0.35 um, NMOS 1.2/0.25 um) behind 5 um square coupling capacitors. That keeps stage 1's load near 18 fF. Once released they rest at a rail and draw almost nothing. Three kit-device inverters on vdd buffer stage 3 into the envelope detector. The detector is a diode-connected LVT NMOS charging a 2.5 um square MIM hold capacitor, a reset NMOS on det_rst, a shaping inverter with a weak pull-up (low trip) and an output inverter.
+Stages 2 and 3 are the same cell without the skew, at about 60 uA each while precharged (PMOS 2.4/0.35 um, NMOS 1.2/0.25 um) behind 5 um square coupling capacitors. That keeps stage 1's load near 18 fF. Once released they rest at a rail and draw almost nothing. Three kit-device inverters on vdd buffer stage 3 into the envelope detector. The detector is a diode-connected LVT NMOS charging a 2.5 um square MIM hold capacitor, a reset NMOS on det_rst, a shaping inverter with a weak pull-up and an LVT pull-down (low trip, so one short pulse trips it) and an output inverter.
 
 ## Supply filters
 
@@ -37,8 +37,8 @@ Schematic with estimated wire loads, from the runs listed below the table.
 | vdda1 step across release (mV) | -0.2 | -0.2 | 0.1 | 1 max |
 | filter tau vdda1 / vdda2 (ns) | 25.7 / 25.9 | 30.5 / 32.4 | 20.6 / 20.5 | 20 min |
 | filter drop vdda1 / vdda2 (mV) | 41 / 46 | 17 / 21 | 67 / 71 | |
-| smallest wavelet that fires, rising / falling (mV) | 43.6 / 31.0 | 44.7 / 32.5 | 48.0 / 35.1 | 45 at tt, 70 |
-| det delay after the wavelet, rising / falling (ns) | 0.8 / 1.5 | 1.7 / 2.2 | 0.6 / 1.3 | 10 max |
+| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 43.6 / 31.0 | 44.3 / 31.7 | 47.7 / 35.1 | 45 at tt, 70 |
+| det delay after a 100 mV wavelet, rising / falling (ns) | 0.7 / 1.4 | 1.1 / 1.8 | 0.6 / 1.3 | 10 max |
 | armed_quiet.false_detections (20 samples) | 0 | 0 | 0 | 0 |
 | least distance of stage 1's gate from its trip while armed (mV) | 21.2 to 22.1 | 17.0 to 18.1 | 26.8 to 27.6 | |
 | core current in sleep (nA) | 0.85 to 1.42 | 0.03 | 110 to 153 | 25 at tt |
@@ -46,6 +46,8 @@ Schematic with estimated wire loads, from the runs listed below the table.
 | core current armed, listening (uA) | 229 to 243 | 75 to 86 | 444 to 459 | 400 at tt |
 
 Ranges are over the 20 mismatch samples of armed_quiet (2 samples for the tt precharge current). The precharge current is what the core takes from vdd while the filter capacitors still supply part of the load, so the stages themselves draw somewhat more. The smallest-wavelet search is a bisection of eight steps (0.37 mV), so its figures move by one step when the time step is halved. Halving every bench's time step at tt moved settle_ns by 0.03 ns, the skew by 0.01 mV and the detection delay by 0.01 ns.
+
+Two crossings were run once with `--at vdd=...`. At ff_hot and 1.62 V nothing comes near a limit (margin 73.9 degrees, settling 41 ns, skew 21.4 mV, smallest wavelet 42.1 mV). At ss_cold and 1.98 V the margin is 66.0 degrees, settling takes 65 ns because the high R and C give a 30 ns filter with a 45 mV drop, and the vdda1 step across release is 1.05 mV, just over its 1 mV target. The skew there is 23.3 mV and the smallest wavelet 44.3 mV. These crossing figures were taken before the detector change, which does not touch the precharge bench.
 
 Runs (from the project root):
 
