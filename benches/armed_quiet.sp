@@ -30,13 +30,15 @@ xpreb_drv pre vss vss vdd vdd pre_b sky130_fd_sc_hd__inv_2
 xrst_drv rst_src vss vss vdd vdd det_rst sky130_fd_sc_hd__inv_2
 
 * noise estimate: stage 1 precharged behind the antenna
+* It is unpowered for the transient, where it would only add nodes to converge.
+vsup_n vdd_n 0 {vdd}
 vpre_n pre_n 0 {vdd}
 vpreb_n preb_n 0 0
 voff_n off_n 0 0
 vtx_n tx_n 0 dc 0 ac 1
 xchannel_n tx_n rx_n channel
-xn1 vdd vss rx_n n1 pre_n preb_n off_n rx_amp_stage1
-xn2 vdd vss n1 n2 pre_n preb_n off_n rx_amp_stage
+xn1 vdd_n vss rx_n n1 pre_n preb_n off_n rx_amp_stage1
+xn2 vdd_n vss n1 n2 pre_n preb_n off_n rx_amp_stage
 
 .control
 set num_threads=1
@@ -46,6 +48,8 @@ let vin_rms_uv = onoise_total*1e6
 set vin_rms_uv = $&vin_rms_uv
 setplot const
 
+alter vsup_n dc = 0
+alter vpre_n dc = 0
 save v(det) v(xcore.xstage1.gate) v(xcore.xenv.hold) i(vcore) v(rx_in)
 tran 0.5n 2.45u
 meas tran i_sleep avg i(vcore) from=100n to=290n
