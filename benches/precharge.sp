@@ -109,9 +109,8 @@ xrst_drv rst_src vss vss vdd vdd det_rst sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-set wr_singlescale
 
-* loop gain, stage 1
+* operating point while precharged
 op
 let i1 = -i(vsup1)
 let gm1 = @m.xa1.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xa1.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -136,7 +135,6 @@ set gain_gds = $&gain_gds
 alter via1 ac = 1
 ac dec 40 1k 100g
 let tv1 = -v(ga1)/v(gia1)
-let tv2 = 0
 alter via1 ac = 0
 alter vib2 ac = 1
 ac dec 40 1k 100g
@@ -157,6 +155,8 @@ alter iib2 ac = 0
 alter iic3 ac = 1
 ac dec 40 1k 100g
 let ti3 = (1 + ac6.i(vic3))/(-ac6.i(vic3))
+
+* loaded output pole of stage 1, released
 alter vdrive ac = 1
 ac dec 40 1k 100g
 let h1 = v(d1)/v(gid1)
@@ -170,6 +170,8 @@ let cout1_ff = 1e3*tau1_ns*$gm1_ms/a1
 set a1 = $&a1
 set tau1_ns = $&tau1_ns
 set cout1_ff = $&cout1_ff
+
+* loop gain from both injections
 setplot ac1
 let t1 = (ac1.tv1*ac4.ti1 - 1)/(ac1.tv1 + ac4.ti1 + 2)
 let t2 = (ac2.tv2*ac5.ti2 - 1)/(ac2.tv2 + ac5.ti2 + 2)
