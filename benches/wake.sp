@@ -17,14 +17,16 @@ xcore rx_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
 xrectifier rx_in hold wake_clr 0 rx_rectifier
-xshifter vdd 0 hold wake rx_level_shifter
+* ammeter for the shifter's standby current
+vshifter vdd vdd_shifter 0
+xshifter vdd_shifter 0 hold wake rx_level_shifter
 
 * wake latch input
 xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(wake) v(vdd)
+save v(rx_in) v(hold) v(wake) v(vdd) i(vshifter)
 tran 0.1n 7u
 
 let wake_level = v(wake) - v(vdd)/2
@@ -40,5 +42,8 @@ echo "hold_at_wake_mv = $&hold_mv"
 meas tran hold_46 find v(hold) at=4.6u
 let hold_46_mv = hold_46 * 1e3
 echo "hold_4u6_mv = $&hold_46_mv"
+meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u
+let shifter_na = shifter_current * 1e9
+echo "i_shifter_na = $&shifter_na"
 .endc
 .end

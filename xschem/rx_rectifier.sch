@@ -21,7 +21,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l7 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 380 200 0 0 {name=l8 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 420 230 0 0 {name=l9 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 420 200 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l11 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 600 230 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3 W=1 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
