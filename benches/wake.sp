@@ -29,14 +29,12 @@ set num_threads=1
 save v(rx_in) v(hold) v(wake) v(vdd) i(vshifter)
 tran 0.1n 7u
 
-let wake_level = v(wake) - v(vdd)/2
-let wake_at = 100e-6
-meas tran wake_at when wake_level=0 rise=1
+* A wake that never comes is read at the end of the run (6 us), so the row fails with a value.
+let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 6.99e-6)
+meas tran wake_at when wake_level=0 rise=1 from=1u
 let wake_delay = (wake_at - 1e-6) * 1e6
 echo "wake_time_us = $&wake_delay"
-meas tran hold_final find v(hold) at=7u
-let hold_at_wake = hold_final
-meas tran hold_at_wake find v(hold) when wake_level=0 rise=1
+meas tran hold_at_wake find v(hold) when wake_level=0 rise=1 from=1u
 let hold_mv = hold_at_wake * 1e3
 echo "hold_at_wake_mv = $&hold_mv"
 meas tran hold_46 find v(hold) at=4.6u
