@@ -1,0 +1,17 @@
+# rx_level_shifter: faults met while sizing
+
+## Tail below the load
+
+With the input pair's n-well on its own tail, the tail settled at 0.17 to 0.22 V for a few nanoamperes, below the gate voltage that the LVT NMOS load needs at that current. The input PMOS sat in triode and the compare node never moved. We now tie the well to vdd. The reverse body bias lifts the tail to about 0.35 V, and both pair devices still share source and well, so the trip remains a ratio of like devices.
+
+## Hold lifted by the input gate
+
+The hold is a floating node, and the input PMOS gate couples it to the well. With the well on the tail, the hold followed the tail as it settled. With the well on vdd, a 10 us supply ramp still lifts the hold by about 39 mV (power_up at tt, hold_end_mv). A short input device and a 7 um by 7 um hold capacitor keep it there. It eats into the window between the settled hold and the trip, so the next rectifier must account for it, for example with a wake_clr pulse after reset.
+
+## Wake during the supply ramp
+
+The gain stage pulls its output up with a copy of the nanoampere bias, which cannot follow a 0.18 V/us ramp, so the Schmitt input sat low and wake rose at about 1 V. A MIM capacitor from that node to vdd now carries it up with the supply. Below about 0.5 V every node of the output chain sat near 0.6 of the supply, so the two output inverters are skewed (first towards vdd, last towards vss) to keep wake under half the supply there.
+
+## Speed
+
+The first cut had a 4 um wide gain-stage gate and a 5 um by 5 um capacitor on the Schmitt input. At a few nanoamperes the compare node moved at about 0.07 V/us and wake took several microseconds after the hold crossed the trip. The gain device is now 0.42 um wide and the capacitor 3 um by 3 um.
