@@ -29,7 +29,9 @@ save v(rx_in) v(hold) v(wake) v(vdd)
 tran 0.1n 20u
 
 * rising wake edges across half of the momentary vdd, before the burst
-let above = (v(wake) gt (v(vdd)/2)) * (time lt 12e-6)
+* Counted once vdd passes 0.1 V, because below that the first time steps put wake and vdd
+* at a few femtovolts and their order is noise.
+let above = (v(wake) gt (v(vdd)/2)) * (time lt 12e-6) * (v(vdd) gt 0.1)
 let points = length(above)
 let now = above[1,points-1]
 let before = above[0,points-2]
