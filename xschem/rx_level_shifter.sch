@@ -23,7 +23,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l9 sig_type=std_logic lab=stack1}
 C {lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=stack1}
 C {lab_pin.sym} 420 230 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M4 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M4 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 620 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
@@ -38,22 +38,22 @@ C {lab_pin.sym} 1020 230 0 0 {name=l21 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 980 200 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 170 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M8 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l29 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 180 400 0 0 {name=l30 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 220 430 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l33 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 380 400 0 0 {name=l34 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 420 430 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M10 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M10 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l37 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 580 400 0 0 {name=l38 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 620 370 0 0 {name=l39 sig_type=std_logic lab=vdd}
