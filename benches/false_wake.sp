@@ -1,11 +1,12 @@
 Beawick wake path, 100 mV burst held to the end
 
 .include channel.sp
+.include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The receiver loads the tank and lowers the pin's peak, so the step is raised by the
-* loaded-to-unloaded peak ratio of the tt wake run (about 0.93) to put 100 mV on the pin.
-.param amplitude=0.1 pin_ratio=0.93
+* loaded-to-unloaded peak ratio of the tt wake run (244 mV for 250 mV) to put 100 mV on the pin.
+.param amplitude=0.1 pin_ratio=0.976
 
 vsupply vdd 0 {vdd}
 
@@ -13,21 +14,28 @@ vsupply vdd 0 {vdd}
 vtx tx 0 pulse(0 {amplitude/kchan/pin_ratio} 1u 0.5n 0.5n 49.5n 100n)
 xchannel tx rx_in channel
 
-* stands for the sleeping core's input until rx_core is placed
-xcore rx_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
+* sleeping core as the pin's load
+xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 
 * wake_clr held low by a kit cell
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-xrectifier rx_in hold wake_clr 0 rx_rectifier
-xshifter vdd 0 hold wake rx_level_shifter
+xrectifier vdd rx_in hold ref wake_clr 0 rx_rectifier
+xshifter vdd 0 hold ref wake_clr wake rx_level_shifter
+cwire_hold hold 0 5f
+cwire_ref ref 0 5f
+cwire_wake wake 0 10f
 
 * wake latch input
 xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
+* Gear integration, because the trapezoidal rule drifts the hold by millivolts a
+* microsecond under the wavelets
+.options method=gear
+
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(wake) v(vdd)
+save v(rx_in) v(hold) v(ref) v(wake) v(vdd)
 tran 0.1n 11u
 
 * rising wake edges across half of vdd
@@ -43,8 +51,9 @@ meas tran pin_min min v(rx_in) from=1u to=11u
 let pin_peak_mv = 1e3*max(abs(pin_max), abs(pin_min))
 echo "pin_peak_mv = $&pin_peak_mv"
 
-meas tran hold_end find v(hold) at=11u
-meas tran hold_9u find v(hold) at=9u
+let rise = v(hold) - v(ref)
+meas tran hold_end find rise at=11u
+meas tran hold_9u find rise at=9u
 let hold_final_mv = hold_end*1e3
 let hold_slope = (hold_end - hold_9u)*1e3/2
 echo "hold_final_mv = $&hold_final_mv"

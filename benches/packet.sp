@@ -28,6 +28,10 @@ xdut vdd 0 rx_in clk rst_n wake rx_edge rx_data beawick_rx
 cload_edge rx_edge 0 20f
 cload_data rx_data 0 20f
 
+* Gear integration, because the trapezoidal rule drifts the rectifier hold by
+* millivolts a microsecond under the wavelets
+.options method=gear
+
 .tran 0.5n 12u
 
 .control

@@ -1,6 +1,7 @@
 Beawick wake path through a supply ramp, then a 250 mV burst
 
 .include channel.sp
+.include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param amplitude=0.25 burst_start=12u
 
@@ -11,21 +12,28 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vtx tx 0 pulse(0 {amplitude/kchan} {burst_start} 0.5n 0.5n 49.5n 100n)
 xchannel tx rx_in channel
 
-* stands for the sleeping core's input until rx_core is placed
-xcore rx_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
+* sleeping core as the pin's load
+xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 
 * wake_clr held low by a kit cell
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-xrectifier rx_in hold wake_clr 0 rx_rectifier
-xshifter vdd 0 hold wake rx_level_shifter
+xrectifier vdd rx_in hold ref wake_clr 0 rx_rectifier
+xshifter vdd 0 hold ref wake_clr wake rx_level_shifter
+cwire_hold hold 0 5f
+cwire_ref ref 0 5f
+cwire_wake wake 0 10f
 
 * wake latch input
 xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
+* Gear integration, because the trapezoidal rule drifts the hold by millivolts a
+* microsecond under the wavelets
+.options method=gear
+
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(wake) v(vdd)
+save v(rx_in) v(hold) v(ref) v(wake) v(vdd)
 tran 0.1n 20u
 
 * rising wake edges across half of the momentary vdd, before the burst
@@ -46,8 +54,9 @@ let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 19.99e-6)
 meas tran wake_at when wake_level=0 rise=1 from=12u
 let wake_delay = (wake_at - 12e-6) * 1e6
 echo "wake_time_us = $&wake_delay"
-meas tran hold_end find v(hold) at=20u
-let hold_end_mv = hold_end*1e3
-echo "hold_end_mv = $&hold_end_mv"
+let rise = v(hold) - v(ref)
+meas tran hold_end find rise at=20u
+let hold_rise_end_mv = hold_end*1e3
+echo "hold_rise_end_mv = $&hold_rise_end_mv"
 .endc
 .end

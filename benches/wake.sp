@@ -1,47 +1,69 @@
-Beawick wake path, 250 mV burst from 1 us
+* Wake path: 250 mV burst from 1 us, then wake_clr after it stops
 
 .include channel.sp
+.include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param amplitude=0.25
 
 vsupply vdd 0 {vdd}
 
-* burst: one wavelet every 50 ns, alternating in sign
-vtx tx 0 pulse(0 {amplitude/kchan} 1u 0.5n 0.5n 49.5n 100n)
+* burst: one wavelet every 50 ns, alternating in sign, 1 us to 6 us
+vtx tx 0 pulse(0 {amplitude/kchan} 1u 0.5n 0.5n 49.5n 100n 50)
 xchannel tx rx_in channel
 
-* stands for the sleeping core's input until rx_core is placed
-xcore rx_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
+* sleeping core as the pin's load
+xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 
-* wake_clr held low by a kit cell
-xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
+* wake_clr from a kit cell, pulsed for two clock cycles at 6.2 us
+vclr clr_source 0 pwl(0 {vdd} 6.2u {vdd} 6.2005u 0 6.24u 0 6.2405u {vdd})
+xclr_driver clr_source 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-xrectifier rx_in hold wake_clr 0 rx_rectifier
-* ammeter for the shifter's standby current
+vrectifier vdd vdd_rectifier 0
+xrectifier vdd_rectifier rx_in hold ref wake_clr 0 rx_rectifier
 vshifter vdd vdd_shifter 0
-xshifter vdd_shifter 0 hold wake rx_level_shifter
+xshifter vdd_shifter 0 hold ref wake_clr wake rx_level_shifter
+cwire_hold hold 0 5f
+cwire_ref ref 0 5f
+cwire_wake wake 0 10f
 
 * wake latch input
 xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
+* Gear integration, because the trapezoidal rule drifts the hold by millivolts a
+* microsecond under the wavelets
+.options method=gear
+
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(wake) v(vdd) i(vshifter)
+save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(wake_clr) i(vshifter) i(vrectifier)
 tran 0.1n 7u
 
-* A wake that never comes is read at the end of the run (6 us), so the row fails with a value.
-let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 6.99e-6)
+* A wake that never comes is read at the end of the burst, so the row fails with a value.
+let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 5.99e-6)
 meas tran wake_at when wake_level=0 rise=1 from=1u
 let wake_delay = (wake_at - 1e-6) * 1e6
 echo "wake_time_us = $&wake_delay"
-meas tran hold_at_wake find v(hold) when wake_level=0 rise=1 from=1u
-let hold_mv = hold_at_wake * 1e3
-echo "hold_at_wake_mv = $&hold_mv"
-meas tran hold_46 find v(hold) at=4.6u
-let hold_46_mv = hold_46 * 1e3
-echo "hold_4u6_mv = $&hold_46_mv"
+
+let rise = v(hold) - v(ref)
+meas tran rise_46 find rise at=4.6u
+let hold_rise_mv = rise_46 * 1e3
+echo "hold_rise_mv = $&hold_rise_mv"
+meas tran pin_max max v(rx_in) from=1u to=6u
+meas tran pin_min min v(rx_in) from=1u to=6u
+let pin_peak_mv = 1e3*max(abs(pin_max), abs(pin_min))
+echo "pin_peak_mv = $&pin_peak_mv"
+
+* wake must fall within 200 ns of wake_clr
+meas tran clr_at when v(wake_clr)=0.9 rise=1 from=6.1u
+meas tran fall_at when v(wake)=0.9 fall=1 from=6.1u
+let wake_fall_ns = (fall_at - clr_at) * 1e9
+echo "wake_fall_ns = $&wake_fall_ns"
+
+meas tran rectifier_current avg i(vrectifier) from=0.5u to=0.95u
 meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u
+let rectifier_na = rectifier_current * 1e9
 let shifter_na = shifter_current * 1e9
+echo "i_rectifier_na = $&rectifier_na"
 echo "i_shifter_na = $&shifter_na"
 .endc
 .end

@@ -1,14 +1,15 @@
 * Beawick receiver top level
 
 .subckt beawick_rx vdd vss rx_in clk rst_n wake rx_edge rx_data
-xrectifier rx_in hold wake_clr vss rx_rectifier
-xshifter vdd vss hold wake rx_level_shifter
+xrectifier vdd rx_in hold ref wake_clr vss rx_rectifier
+xshifter vdd vss hold ref wake_clr wake rx_level_shifter
 xcore vdd vss rx_in det pre pre_b off det_rst rx_core
 xlogic vdd vss clk rst_n wake det pre pre_b off det_rst wake_clr rx_edge rx_data rx_logic
 
 * wire estimates between blocks
 cwire_rx_in rx_in vss 20f
 cwire_hold hold vss 5f
+cwire_ref ref vss 5f
 cwire_wake wake vss 10f
 cwire_det det vss 10f
 cwire_pre pre vss 15f

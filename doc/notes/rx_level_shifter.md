@@ -15,3 +15,7 @@ The gain stage pulls its output up with a copy of the nanoampere bias, which can
 ## Speed
 
 The first cut had a 4 um wide gain-stage gate, a 5 um by 5 um capacitor on the Schmitt input and a 2 nA tail. At those currents the compare node moved at about 0.07 V/us, and with a 0.75 V burst (the only amplitude at which the present rectifier reaches the trip) wake had not risen by the end of the 7 us run. A 1 um gain device at minimum length, a 3 um by 3 um capacitor, smaller load mirrors and a tail about eight times wider bring that run's wake time to 1.24 us at tt, for about 8 nA of standby current. The bias comes from a stack of diode-connected standard devices in subthreshold, so its current follows the supply and the corner steeply: 8.4 nA at tt, 0.36 nA at ss_cold and 156 nA at ff_hot (trip bench). At ss_cold the same 0.75 V burst gives no wake within the 6 us after its start, although the hold is at 176 mV by 4.6 us against a trip of 82 mV. The bias needs a reference that holds its current across corners, which is not done yet.
+
+## Slow fall after wake_clr
+
+With the biased rectifier in place, the wake bench pulled hold to vss with wake_clr at 6.2 us, yet wake was still high 0.8 us later. The compare node falls on the tail's few nanoamperes and the gain-stage output rises on a fraction of the bias, so the output needs microseconds to fall, while the sequencer releases the wake latch 220 ns into DISCHARGE. The shifter now takes wake_clr. While it is high, an NMOS holds compare at vss and a PMOS holds the gain-stage output at vdd, and wake falls 4.8 ns after wake_clr at tt (wake bench, wake_fall_ns).
