@@ -53,11 +53,14 @@ meas tran pin_min min v(rx_in) from=1u to=6u
 let pin_peak_mv = 1e3*max(abs(pin_max), abs(pin_min))
 echo "pin_peak_mv = $&pin_peak_mv"
 
-* wake must fall within 200 ns of wake_clr
+* wake must fall within 200 ns of wake_clr; with no wake there is no fall to time
 meas tran clr_at when v(wake_clr)=0.9 rise=1 from=6.1u
+let fall_at = 0
 meas tran fall_at when v(wake)=0.9 fall=1 from=6.1u
-let wake_fall_ns = (fall_at - clr_at) * 1e9
-echo "wake_fall_ns = $&wake_fall_ns"
+if fall_at gt 0
+  let wake_fall_ns = (fall_at - clr_at) * 1e9
+  echo "wake_fall_ns = $&wake_fall_ns"
+end
 
 meas tran rectifier_current avg i(vrectifier) from=0.5u to=0.95u
 meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u
