@@ -29,8 +29,10 @@ build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# every variant of the packet rows at one corner, then the bits of the plain run
 packet: all
-	signoff sim $(CONFIG) packet --corner $(CORNER)
+	signoff sim $(CONFIG) packet --corner $(CORNER) --out build/packet
+	@cat build/packet/spec/packet/$(CORNER)/post.log
 
 test: all
 	tclsh tests/all.tcl

@@ -1,4 +1,4 @@
-* Wake path: 250 mV burst from 1 us, then wake_clr after it stops
+* Wake path: 250 mV burst from 1 us, wake_clr after it stops, then a burst that starts during DISCHARGE
 
 .include channel.sp
 .include ../spice/rx_core.sp
@@ -7,15 +7,16 @@
 
 vsupply vdd 0 {vdd}
 
-* burst: one wavelet every 50 ns, alternating in sign, 1 us to 6 us
-vtx tx 0 pulse(0 {amplitude/kchan} 1u 0.5n 0.5n 49.5n 100n 50)
+* bursts: one wavelet every 50 ns, alternating in sign, 1 us to 6 us and 6.3 us to 11.3 us
+vtx tx tx_second pulse(0 {amplitude/kchan} 1u 0.5n 0.5n 49.5n 100n 50)
+vtx_second tx_second 0 pulse(0 {amplitude/kchan} 6.3u 0.5n 0.5n 49.5n 100n 50)
 xchannel tx rx_in channel
 
 * sleeping core as the pin's load
 xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 
-* wake_clr from a kit cell, pulsed for two clock cycles at 6.2 us
-vclr clr_source 0 pwl(0 {vdd} 6.2u {vdd} 6.2005u 0 6.24u 0 6.2405u {vdd})
+* wake_clr from a kit cell, high for the 16 cycles of DISCHARGE from 6.2 us
+vclr clr_source 0 pwl(0 {vdd} 6.2u {vdd} 6.2005u 0 6.52u 0 6.5205u {vdd})
 xclr_driver clr_source 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
 vrectifier vdd vdd_rectifier 0
@@ -36,9 +37,9 @@ xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 .control
 set num_threads=1
 save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(wake_clr) i(vshifter) i(vrectifier)
-tran 0.1n 7u
+tran 0.1n 11.4u
 
-* A wake that never comes is read at the end of the burst, so the row fails with a value.
+* A wake that never comes is read at the end of its burst, so the row fails with a value.
 let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 5.99e-6)
 meas tran wake_at when wake_level=0 rise=1 from=1u
 let wake_delay = (wake_at - 1e-6) * 1e6
@@ -61,6 +62,17 @@ if fall_at gt 0
   let wake_fall_ns = (fall_at - clr_at) * 1e9
   echo "wake_fall_ns = $&wake_fall_ns"
 end
+
+* hold back at ref by the end of DISCHARGE, with the second burst already running
+meas tran rise_clr find rise at=6.52u
+let hold_after_clr_mv = rise_clr * 1e3
+echo "hold_after_clr_mv = $&hold_after_clr_mv"
+
+* the burst that started during DISCHARGE must wake the receiver within the same time
+let rewake_level = v(wake) - v(vdd)/2 + 10*(time gt 11.29e-6)
+meas tran rewake_at when rewake_level=0 rise=1 from=6.55u
+let rewake_delay = (rewake_at - 6.3e-6) * 1e6
+echo "wake_time_us = $&rewake_delay"
 
 meas tran rectifier_current avg i(vrectifier) from=0.5u to=0.95u
 meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u

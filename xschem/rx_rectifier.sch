@@ -28,16 +28,16 @@ C {lab_pin.sym} 780 300 0 0 {name=l10 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} 820 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {bias stack} 740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MB4 W=1.68 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MB4 W=6.72 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l13 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1180 300 0 0 {name=l14 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1220 270 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {feeds both branches, about 8 nA at tt} 1140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {16 to 1 mirror, fast enough to start vb within the power-up quiet time} 1140 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CB model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l17 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 0 630 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {keeps vb still while C1 recharges} -60 490 0 0 0.2 0.2 {}
+T {small, since more only slows start-up} -60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l19 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 380 600 0 0 {name=l20 sig_type=std_logic lab=vb}
@@ -85,6 +85,6 @@ T {bleed, copies the replica current} -60 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M7 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l47 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 380 1200 0 0 {name=l48 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 420 1230 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1230 0 0 {name=l49 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 420 1200 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {discharge on wake_clr} 340 1090 0 0 0.2 0.2 {}
+T {clears hold to ref, not vss, so vb keeps its charge} 340 1090 0 0 0.2 0.2 {}
