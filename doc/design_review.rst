@@ -99,7 +99,7 @@ Second review
    * - C5 the skew floor was set against 500 MHz lobes, while the slow errors see the full static gain
      - serious
      - two bounds, a static skew of 17 to 36 mV and a transient threshold under 70 mV (45 mV at tt); the skew is a fixed charge on stage 1's gate
-     - precharge prints the static skew; wavelet bisects the transient threshold; model_agreement stays pending
+     - rows skew_static (precharge) and skew_transient (wavelet bisection) over 20 samples at each corner; model_agreement stays pending
    * - R1 to R5 of the plan's own second reading (skew window, skew supply step, short wake pulse, loaded false-wake amplitude, busy in SLEEP)
      - serious (R1), minor (others)
      - as the plan gives them
@@ -129,3 +129,36 @@ The wake latch's clear was changed from the plan, because a clear that follows t
      - minor
      - none yet; the rate was estimated on paper at about 1e-5 a wavelet at ss_cold
      - open, listed in ``signoff/pending``
+
+Review of the biased wake path
+------------------------------
+
+The passive rectifier could not lift its hold at 250 mV, so the rectifier diodes now carry a few nanoamperes from a bias stack, the hold sits on a sink that copies a replica branch, and the level shifter compares hold with that replica's ref. wake_clr reaches the level shifter too. The changed plan was read by a fresh reviewer with the specification, who rebuilt the rectifier in ngspice from its device list, stood in for the level shifter with its stated trip and ran each case below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - W1 the bias stack's current falls about 25 times at ss_cold, so hold - ref climbs at about 2 mV/us and a 250 mV burst gives no wake within 5 us
+     - serious
+     - none yet; the rectifier and the level shifter need a bias that holds its current across corners
+     - wake and packet at ss_cold; wake_time, function and the decode rows stay in ``signoff/pending``
+   * - W2 mismatch of the minimum-size diodes spreads hold - ref at rest with a sigma near 20 mV, so some samples sit above the trip with no input
+     - serious
+     - none yet; larger devices with a larger pump capacitor, or an auto-zeroed comparison
+     - false_wake over 20 samples at each corner; no_wake_100mv stays in ``signoff/pending``
+   * - W3 with nominal devices the trip window is already short: 22.5 mV of margin over a 100 mV burst at tt, and at ff_hot the trip lies above the hold that a 250 mV burst reaches by 4.6 us less 30 mV
+     - margin
+     - none yet; more rectified signal, then the trip ratio set to the middle of the window
+     - wake_trip prints the trip, wake prints hold_rise_mv, false_wake prints hold_final_mv
+   * - W4 wake_clr pulled hold to vss, which drained the bias node through the diodes and left the wake path deaf for about 10 us after each DISCHARGE
+     - serious
+     - the clear device now pulls hold to ref
+     - wake sends a second burst that starts during DISCHARGE and prints its wake time under wake_time_us, and prints hold_after_clr_mv
+   * - W5 the bias node's 10 um by 10 um capacitor, fed by about 3 nA, took about 130 us to charge after power-up
+     - serious
+     - capacitor cut to 2 um by 2 um and the bias mirror raised from 4 to 16 to 1
+     - power_up; power_up_wake stays in ``signoff/pending`` while it misses

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l1 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 20 270 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {bias stack, about 2 nA at tt} -60 190 0 0 0.2 0.2 {}
+T {bias stack, about 0.6 nA at tt} -60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MB2 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=bias_p}

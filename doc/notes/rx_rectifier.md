@@ -8,9 +8,17 @@ Wider diodes or a smaller hold capacitor do not help, because the diodes' own ca
 
 ## Fix: bias the diodes
 
-We now run a few nanoamperes through the two diodes and let the hold sit on an NMOS sink that copies a replica branch of like devices. The cell takes vdd for the bias and hands its ref node to the level shifter, which compares hold with ref. A wavelet raises the time average of each diode's exponential current, so at constant current the drop across the pair falls and hold rises above ref by a few n kT/q. The rise does not depend on the threshold, and the bias current sets only the speed. At tt the wake bench gives 77.6 mV of hold above ref at 4.6 us and a wake 1.98 us after the burst starts, and false_wake gives a settled rise of 0.6 to 46 mV over its first mismatch samples against a 30.5 mV trip (wake_trip).
+We now run a few nanoamperes through the two diodes and let the hold sit on an NMOS sink that copies a replica branch of like devices. The cell takes vdd for the bias and hands its ref node to the level shifter, which compares hold with ref. A wavelet raises the time average of each diode's exponential current, so at constant current the drop across the pair falls and hold rises above ref by a few n kT/q. The rise does not depend on the threshold, and the bias current sets only the speed. At tt the wake bench now gives 82 mV of hold above ref at 4.6 us and a wake 1.30 us after the burst starts.
 
-The replica's diodes are minimum length, because longer ones (W = 2 um, L = 0.5 um) add so much gate charge that a 250 mV burst raised the hold by only 15 mV in a trial run. Their small area is also why the mismatch spread of hold against ref is about 20 mV, which the no_wake_100mv row must still be shown to cover.
+The replica's diodes are minimum length, because longer ones (W = 2 um, L = 0.5 um) add so much gate charge that a 250 mV burst raised the hold by only 15 mV in a trial run. Their small area is also why hold against ref spreads with a sigma of about 22 mV over the false_wake bench's 20 mismatch samples, so that 3 to 6 of them woke on a 100 mV burst at each corner in the first runs. That row stays open.
+
+## Slow start after power-up
+
+The first biased cut had a 10 um by 10 um MIM capacitor on the bias node vb, fed by a 4 to 1 mirror of the stack. Ramping vdd over 10 us left vb at 0.26 V after 40 us, against 1.01 V at the operating point, so the power_up bench saw no wake at all. The pump and hold capacitors charge through the same node. Trials of the wake bench with 4 um and 2 um capacitors gave the same wake time within 0.15 us, so the capacitor is now 2 um by 2 um and the mirror 16 to 1. The power_up bench then wakes 5.48 us after the burst at tt, still above the 5 us limit, and the rectifier draws 9.6 nA.
+
+## Clear to vss drained the bias
+
+wake_clr first pulled hold to vss. The diodes then ran hard forward out of vb for the whole clear, and vb took about 10 us to recover, during which a new burst could not wake the receiver. The clear device now pulls hold to ref. The wake bench sends a second burst that starts during DISCHARGE, and at tt it wakes 1.53 us after that burst starts.
 
 ## Time step drift
 
