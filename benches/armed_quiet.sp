@@ -40,6 +40,10 @@ xchannel_n tx_n rx_n channel
 xn1 vdd_n vss rx_n n1 pre_n preb_n off_n rx_amp_stage1
 xn2 vdd_n vss n1 n2 pre_n preb_n off_n rx_amp_stage
 
+* Gear integration, because with the trapezoidal rule two of the 20 seeds at tt stopped on a
+* time step too small as precharge started
+.options method=gear
+
 .control
 set num_threads=1
 noise v(xn1.gate) vtx_n dec 10 1meg 10g

@@ -39,8 +39,8 @@ set num_threads=1
 save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(wake_clr) i(vshifter) i(vrectifier)
 tran 0.1n 11.4u
 
-* A wake that never comes is read at the end of its burst, so the row fails with a value.
-let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 5.99e-6)
+* A wake that never comes is read 100 ns after its burst ends, so the row fails with a value.
+let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 6.1e-6)
 meas tran wake_at when wake_level=0 rise=1 from=1u
 let wake_delay = (wake_at - 1e-6) * 1e6
 echo "wake_time_us = $&wake_delay"
@@ -69,7 +69,7 @@ let hold_after_clr_mv = rise_clr * 1e3
 echo "hold_after_clr_mv = $&hold_after_clr_mv"
 
 * the burst that started during DISCHARGE must wake the receiver within the same time
-let rewake_level = v(wake) - v(vdd)/2 + 10*(time gt 11.29e-6)
+let rewake_level = v(wake) - v(vdd)/2 + 10*(time gt 11.39e-6)
 meas tran rewake_at when rewake_level=0 rise=1 from=6.55u
 let rewake_delay = (rewake_at - 6.3e-6) * 1e6
 echo "wake_time_us = $&rewake_delay"
