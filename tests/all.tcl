@@ -2,6 +2,11 @@ package require tcltest
 namespace import tcltest::*
 configure -testdir [file dirname [file normalize [info script]]]
 
+# scratch files of the tests stay out of the source tree
+set scratch [file join [configure -testdir] .. build tests]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 set cases [file join [configure -testdir] cases]
 
 proc largest_excursion {deck} {

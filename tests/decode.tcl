@@ -79,9 +79,11 @@ proc frame_file {path args} {
 proc judge {args} {
   set path [file join [temporaryDirectory] frame.dat]
   frame_file $path {*}$args
-  set result [decode::frame [decode::read_waves $path] 0.9]
-  file delete $path
-  return $result
+  try {
+    return [decode::frame [decode::read_waves $path] 0.9]
+  } finally {
+    file delete $path
+  }
 }
 
 test decode-clean {a clean frame decodes with the first bit at 190 ns} -body {
