@@ -82,11 +82,17 @@ module rx_sequencer_tb;
     check($realtime - pre_rise > 6 * PERIOD - 0.5 && $realtime - pre_rise < 6 * PERIOD + 0.5, "ARMED not one cycle after PRECHARGE");
   endtask
 
-  task automatic send(input int count, input real spacing);
+  // each wavelet must toggle rx_data from the 0 of PRECHARGE and give one rx_edge
+  task automatic send_frame(input int frame, input int count, input real spacing);
+    int edges_at_start;
+    edges_at_start = edges;
     for (int i = 0; i < count; i++) begin
-      #(spacing);
       wavelet();
+      #(2 * PERIOD + 2.0);
+      check(rx_data == ((i + 1) % 2), $sformatf("rx_data wrong after wavelet %0d of frame %0d", i + 1, frame));
+      #(spacing - 2 * PERIOD - 2.0);
     end
+    check(edges - edges_at_start == count, $sformatf("frame %0d did not give %0d rx_edge pulses", frame, count));
   endtask
 
   task automatic wait_asleep(input real limit);
@@ -103,7 +109,6 @@ module rx_sequencer_tb;
   endtask
 
   realtime wake_time, frame_end;
-  int edges_before;
 
   initial begin
     #1 rst_n = 1'b0;
@@ -119,15 +124,8 @@ module rx_sequencer_tb;
     check($realtime - wake_time <= 3 * PERIOD + 0.5, "PRECHARGE later than the third gated edge after wake");
     wait_armed();
     check(rx_data == 1'b0, "rx_data not 0 at the start of frame 1");
-    edges_before = edges;
     #(12.0);
-    for (int i = 0; i < 7; i++) begin
-      wavelet();
-      #(2 * PERIOD + 2.0);
-      check(rx_data == ((i + 1) % 2), $sformatf("rx_data wrong after wavelet %0d of frame 1", i + 1));
-      #(50.0 - 2 * PERIOD - 2.0);
-    end
-    check(edges - edges_before == 7, "frame 1 did not give 7 rx_edge pulses");
+    send_frame(1, 7, 50.0);
     frame_end = $realtime;
     @(posedge wake_clr);
     #0.1;
@@ -144,15 +142,8 @@ module rx_sequencer_tb;
     @(posedge pre);
     wait_armed();
     check(rx_data == 1'b0, "rx_data not cleared by PRECHARGE");
-    edges_before = edges;
     #(3.0);
-    for (int i = 0; i < 4; i++) begin
-      wavelet();
-      #(2 * PERIOD + 2.0);
-      check(rx_data == ((i + 1) % 2), $sformatf("rx_data wrong after wavelet %0d of frame 2", i + 1));
-      #(100.0 - 2 * PERIOD - 2.0);
-    end
-    check(edges - edges_before == 4, "frame 2 did not give 4 rx_edge pulses");
+    send_frame(2, 4, 100.0);
     wait_asleep(130 * PERIOD + 16 * PERIOD + 200);
 
     // frame 3: det stuck high ends ARMED within two captures
