@@ -1,6 +1,6 @@
 # Beawick near-field wake-up and data receiver
 
-Beawick is a near-field wake-up and data receiver for a sealed power-management chip in SKY130, at transistor level. It sleeps on about 20 nA, wakes on a 250 mV burst of wavelets from a die a millimetre away, and decodes edge-coded data from 100 mV wavelets with a self-biasing precharge amplifier. Each wavelet marks one transition of the sent data, so the recovered data toggle on every detected wavelet.
+Beawick is a near-field wake-up and data receiver for a sealed power-management chip in SKY130, at transistor level. It sleeps on about 22 nA (standby bench at tt), wakes on a 250 mV burst of wavelets from a die a millimetre away, and decodes edge-coded data from 100 mV wavelets with a self-biasing precharge amplifier. Each wavelet marks one transition of the sent data, so the recovered data toggle on every detected wavelet.
 
 ```
             +---------------+  hold, ref  +------------------+  wake
@@ -47,7 +47,7 @@ Every row of the specification, and the project's own rows, from `signoff run si
 | skew_transient (own) | 70 mV max | 48.0 mV | ff_hot, sample 4 | schematic | wavelet, 20 samples a corner |
 | skew_transient_tt (own, stretch) | 45 mV max | 43.6 mV | tt | schematic | wavelet |
 
-The main open problem is the wake path. Its bias stacks follow the corner steeply, so nothing wakes at ss_cold, and mismatch of its small rectifier diodes spreads the rest level of the hold node by about 22 mV sigma, close to the 26.5 mV trip.
+The main open problem is the wake path. Its bias stacks follow the corner steeply, so nothing wakes at ss_cold, and mismatch of its small rectifier diodes spreads the rest level of the hold node by about 22 mV sigma (false_wake samples in the sign-off run), close to the 26.5 mV trip (wake_trip bench at tt, run with `signoff sim`, since no row uses it).
 
 ## Ports
 
@@ -76,7 +76,7 @@ make packet    # main job: the packet bench at tt, printing the bits sent and re
 make test      # unit tests, then signoff/pending, then the whole sign-off
 ```
 
-`CORNER=ss_cold make packet` runs another corner. `.ci/run` installs what is missing, builds every netlist and the sequencer from source and runs `make test`; it takes about 10 minutes on 8 cores.
+`CORNER=ss_cold make packet` runs another corner. `.ci/run` installs what is missing, builds every netlist and the sequencer from source and runs `make test`; on a clean clone it took 10 min 20 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
