@@ -5,10 +5,14 @@
 * supply filters
 * Each keeps tau near 24 ns at tt: long enough for the ripple, short enough that the drop
 * has settled within 2 mV by the end of precharge.
+* Each capacitor is a MIM plate over an inverted NMOS of about 0.8 of its area, 140 pF in
+* 130 um square and 70 pF in 92 um square, a quarter of the area of MIM alone.
 xr1 vdd vdda1 vss sky130_fd_pr__res_high_po w=5.73 l=2.4
-xc1 vdda1 vss sky130_fd_pr__cap_mim_m3_1 w=264 l=264
+xc1 vdda1 vss sky130_fd_pr__cap_mim_m3_1 w=130 l=130
+xc1mos vss vdda1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=135
 xr2 vdd vdda2 vss sky130_fd_pr__res_high_po w=2.85 l=2.4
-xc2 vdda2 vss sky130_fd_pr__cap_mim_m3_1 w=188 l=188
+xc2 vdda2 vss sky130_fd_pr__cap_mim_m3_1 w=92 l=92
+xc2mos vss vdda2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=68
 
 * amplifier
 xstage1 vdda1 vss in out1 pre pre_b off rx_amp_stage1

@@ -14,7 +14,7 @@ Stages 2 and 3 are the same cell without the skew, at about 60 uA each while pre
 
 ## Supply filters
 
-Stage 1 runs from vdda1 and stages 2 and 3 from vdda2. Each filter is a res_high_po resistor (205 ohm and about 410 ohm) and a MIM capacitor (264 um and 188 um square). The time constants are 20.6 ns at ff_hot (low R and C), 26 ns at tt and 30 ns at ss_cold. The drop at precharge has to settle within 2 mV by the end of the 80 ns settling window, and it does at every corner because the corner with the highest current also has the shortest time constant.
+Stage 1 runs from vdda1 and stages 2 and 3 from vdda2. Each filter is a res_high_po resistor (205 ohm and about 410 ohm) and a capacitor of 140 pF and 70 pF. Each capacitor is a MIM plate (130 um and 92 um square) over an NMOS in inversion whose gate covers about 0.8 of the plate's area (135 and 68 devices of 10 um by 10 um), so the two take about 25,400 um2 where MIM alone took 105,000 um2. The MOS part is about three quarters of the capacitance and does not follow the MIM's cap corner, so the time constants spread less than before: 22.4 ns at ff_hot (low R and C), 25.8 ns at tt and 28.7 ns at ss_cold (precharge bench, vdda1). The drop at precharge has to settle within 2 mV by the end of the 80 ns settling window, and it does at every corner because the corner with the highest current also has the shortest time constant.
 
 ## Sleep
 
@@ -27,7 +27,7 @@ Schematic with estimated wire loads, from the runs listed below the table.
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
 | precharge.phase_margin_deg (worst stage) | 70.4 | 74.0 | 82.1 | 60 min |
-| precharge.settle_ns | 53.9 | 48.5 | 53.7 | 80 max |
+| precharge.settle_ns | 53.8 | 47.2 | 57.7 | 80 max |
 | stage-1 current while precharged, ideal supply (uA) | 220 | 81 | 405 | 150 to 250 at tt |
 | stage-1 gm (mS) | 1.90 | 1.31 | 2.16 | 1 min at ss_cold |
 | stage-1 gain A1 | 11.2 | 15.2 | 8.1 | |
@@ -35,8 +35,8 @@ Schematic with estimated wire loads, from the runs listed below the table.
 | tau1 (ns) | 0.110 | 0.217 | 0.070 | 0.4 max |
 | static skew (mV) | 22.6 | 18.6 | 28.2 | 17 to 36 |
 | vdda1 step across release (mV) | -0.2 | -0.2 | 0.1 | 1 max |
-| filter tau vdda1 / vdda2 (ns) | 25.7 / 25.9 | 30.5 / 32.4 | 20.6 / 20.5 | 20 min |
-| filter drop vdda1 / vdda2 (mV) | 41 / 46 | 17 / 21 | 67 / 71 | |
+| filter tau vdda1 / vdda2 (ns) | 25.8 / 25.8 | 28.7 / 30.4 | 22.4 / 22.2 | 20 min |
+| filter drop vdda1 / vdda2 (mV) | 41 / 46 | 17 / 21 | 66 / 71 | |
 | smallest wavelet that fires det within 10 ns, rising / falling (mV) | 43.6 / 31.0 | 44.3 / 31.7 | 47.7 / 35.1 | 45 at tt, 70 |
 | det delay after a 100 mV wavelet, rising / falling (ns) | 0.7 / 1.4 | 1.1 / 1.8 | 0.6 / 1.3 | 10 max |
 | armed_quiet.false_detections (20 samples) | 0 | 0 | 0 | 0 |
