@@ -162,3 +162,64 @@ The passive rectifier could not lift its hold at 250 mV, so the rectifier diodes
      - serious
      - capacitor cut to 2 um by 2 um and the bias mirror raised from 4 to 16 to 1
      - power_up; power_up_wake stays in ``signoff/pending`` while it misses
+
+Review of the first cut as built
+--------------------------------
+
+The first cut was read as built: its netlists, benches and pending list, a clean-clone CI run and runs of the top level with wake forced. The amplifier, detector and sequencer held up, and the wake path did not. The plan was changed for F1 to F6, and the changed plan was read by one fresh reviewer, whose findings are P1 to P6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - F1 both wake-path bias stacks are diodes from vdd and spread 300 times over corners (0.49 nA at ss_cold, 149 nA at ff_hot), so nothing wakes at ss_cold, even on a 1 V burst
+     - serious
+     - rx_bias, a self-biased nanoampere reference with start-up, each output within a factor of 2 of tt over corners and supply
+     - bias bench (own rows at every corner); wake, power_up and packet at every corner
+   * - F2 mismatch of the minimum-size diodes and the small level-shifter pair spreads hold - ref by 22 mV sigma against a 26.5 mV trip, so 13 of 60 samples wake on a 100 mV burst
+     - serious
+     - the window and mismatch budgets: more rectified signal and larger devices
+     - false_wake over 20 samples a corner, with own margin rows that print sigma
+   * - F3 the level shifter is a comparator on a constant tail, not the input/output-monitoring kind
+     - serious
+     - level converter on a standing current and a current generator that runs only while its decision and wake differ
+     - wake and wake_trip at every corner
+   * - F4 the coupling capacitors of the stages have their bottom plate (metal 3) on the gate, where its parasitic divides the signal
+     - minor
+     - top plate on the gate, bottom plate on the driven node
+     - skew_transient and the packet rows on the extracted core
+   * - F5 the filter capacitors are 105,000 um2 of MIM, more than the rest of the receiver
+     - minor
+     - MIM over an inverted NMOS, 25,400 um2 for the same 140 pF and 70 pF
+     - precharge_settling, precharge prints each filter's tau, decode_ripple
+   * - F6 wake_fall_ns is judged by no row, while S1 relies on it
+     - minor
+     - own row at every corner, 200 ns max
+     - wake
+   * - P1 the hold's rise falls with temperature while the trip rises, so a trip centred at 25 C leaves 2 to 8 mV at 70 C
+     - serious
+     - window edges are H100 at ss_cold and H250 at ff_hot; more doubler signal
+     - own margin rows at every corner
+   * - P2 the level shifter's decision at a 4 sigma overdrive takes 2.4 us on 0.7 nA before the current generator starts
+     - serious
+     - wake time budgeted as hold rise plus decision time at ss_cold; a standing current near 9 nA at ss_cold or a decision node that swings little
+     - wake_trip steps hold from T - 4 sigma to T + 4 sigma and prints the wake delay (own row)
+   * - P3 a phase margin cannot be probed inside a drawn stage, whose loop lies wholly in the cell
+     - serious
+     - each drawn stage is judged closed-loop by its ringing after a 10 mV step with pre high, 0.1 max
+     - stage_loop in the stages' own configurations; precharge
+   * - P4 the hold's time constant was understated (50 fF at 2 nA is 0.9 us) and the pump node adds a second slow pole
+     - minor
+     - both nodes settle within 2 us at the lowest bias
+     - wake at ss_cold
+   * - P5 the envelope row did not ask det to hold until it is captured
+     - minor
+     - det high within 10 ns, held until det_rst, cleared by it
+     - envelope_pulse in the detector's own configuration
+   * - P6 the trip and the resting hold came from different mismatch draws
+     - minor
+     - both from the same run of the same sample
+     - false_wake margin row
