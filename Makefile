@@ -10,7 +10,7 @@ CORNER ?= tt
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard $(CELLS:%=xschem/%.sch)))
 VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 
-.PHONY: all netlists logic packet test signoff clean
+.PHONY: all netlists logic packet crossings test signoff clean
 
 all: netlists logic
 
@@ -33,6 +33,14 @@ build/rtl/%.vvp: rtl/%.sv
 packet: all
 	signoff sim $(CONFIG) packet --corner $(CORNER) --out build/packet
 	@cat build/packet/spec/packet/$(CORNER)/post.log
+
+# each block's shortest bench once at the crossings of the supply, temperature and
+# process ranges, outside CI; doc/crossings.md records the table
+CROSSING_CORNERS := ss_1v62_cold,ff_1v62_hot,ss_low_rc,ff_high_rc,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := precharge wavelet clock_gate wake_trip wake
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+	@cat build/crossings/spec/table.md
 
 test: all
 	tclsh tests/all.tcl
