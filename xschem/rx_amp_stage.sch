@@ -12,8 +12,8 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=pre}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=pre_b}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=off}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=in}
-C {lab_pin.sym} -100 30 0 0 {name=l9 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -100 30 0 0 {name=l9 sig_type=std_logic lab=in}
 T {coupling, kept small to load stage 1 lightly} -60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=M1
 L=0.35
