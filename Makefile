@@ -9,10 +9,12 @@ CORNER ?= tt
 # Only the leaf schematics drawn so far; signoff/pending lists the rest
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard $(CELLS:%=xschem/%.sch)))
 VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(patsubst %,build/layout/%.gds,rx_envelope rx_amp_stage rx_amp_stage1)
 
-.PHONY: all netlists logic packet test signoff clean
+.PHONY: all netlists logic layout picture packet test signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,21 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -Eqw 'net[0-9]+' $@ || { echo "$*: a pin sits on a net of its own (net<N>)"; rm -f $@; exit 1; }
 
 logic: $(VVP)
+
+layout: $(LAYOUT)
+
+# Magic returns 0 after a Tcl error in the script, so every GDS is checked afterwards
+$(LAYOUT) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUT); do test -s $$gds || { echo "Magic wrote no $$gds (see build/layout/magic.log)"; exit 1; }; done
+
+# picture of the drawn cells, outside CI
+picture: doc/layout.png
+
+doc/layout.png: doc/plot_layout.py $(LAYOUT)
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
 
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)

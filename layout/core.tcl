@@ -1,0 +1,359 @@
+# Drawn core of the receiver: rx_envelope, rx_amp_stage and rx_amp_stage1
+
+units microns
+drc off
+snap internal
+
+set out_dir build/layout
+file mkdir $out_dir
+
+# geometry helpers
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [on_grid [expr {min($x0, $x1)}]]
+    set xb [on_grid [expr {max($x0, $x1)}]]
+    set ya [on_grid [expr {min($y0, $y1)}]]
+    set yb [on_grid [expr {max($y0, $y1)}]]
+    box $xa $ya $xb $yb
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.5
+    square metal3 $x $y 0.5
+    square via2 $x $y 0.4
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.5
+    square via3 $x $y 0.4
+}
+
+# Transistors
+
+# Every transistor is one finger in its own guard ring, with the ring's metal on its left side.
+# An nfet has its gate contact on top and a pfet at the bottom, so that both face the channel
+# between the rows. The offsets below are those of the kit's generator for these options.
+# A centre of "next" puts the cell one gap to the right of the previous one.
+set cursor 0
+set gap 1.5
+
+proc mos {name type w l cx bottom} {
+    global dev cursor gap
+    set nmos [string match n* $type]
+    if {$nmos} {
+        set options {topc 1 botc 0 viagl 100}
+    } else {
+        set options {topc 0 botc 1 viagl 100}
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 {*}$options
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    if {$cx eq "next"} {
+        set cx [expr {$cursor + $width / 2.0}]
+    }
+    set cursor [expr {$cx + $width / 2.0 + $gap}]
+    move to [on_grid [expr {$cx - $width / 2.0}]] [on_grid $bottom]
+    select clear
+
+    set cy [expr {$bottom + $height / 2.0}]
+    set half_height [expr {$height / 2.0 - 0.055}]
+    set left [expr {$cx - $width / 2.0 + 0.055}]
+    set stripe [expr {$l / 2.0 + 0.145}]
+    set pad [expr {max(0.145, $l / 2.0 - 0.02)}]
+    if {$nmos} {
+        set s0 [expr {$cy - 0.155 - $w / 2.0}]
+        set s1 [expr {$s0 + $w}]
+        set pad0 [expr {$s1 + 0.16}]
+        set pad1 [expr {$s1 + 0.39}]
+        set ring0 [expr {$left + 0.095}]
+        set ring_half [expr {$half_height - 0.235}]
+    } else {
+        set s0 [expr {$cy + 0.18 - $w / 2.0}]
+        set s1 [expr {$s0 + $w}]
+        set pad1 [expr {$s0 - 0.205}]
+        set pad0 [expr {$pad1 - 0.23}]
+        set ring0 [expr {$left + 0.15}]
+        set ring_half [expr {$half_height - 0.29}]
+    }
+    set dev($name,nmos) $nmos
+    set dev($name,left) [expr {$cx - $stripe}]
+    set dev($name,right) [expr {$cx + $stripe}]
+    set dev($name,s0) $s0
+    set dev($name,s1) $s1
+    set dev($name,x) $cx
+    set dev($name,pad) [list [expr {$cx - $pad}] $pad0 [expr {$cx + $pad}] $pad1]
+    set dev($name,ring) [list $ring0 [expr {$cy - $ring_half}] [expr {$ring0 + 0.23}] [expr {$cy + $ring_half}]]
+    set dev($name,top) [expr {$bottom + $height}]
+    set dev($name,bottom) $bottom
+}
+
+# Tracks and rails
+
+# Horizontal nets run on metal2 tracks: below the nfet row (bottom), between the rows
+# (middle, for gates) and above the pfet row (top). Metal3 jumpers join tracks of one net.
+proc tracks {region base step names} {
+    global track
+    set index 0
+    foreach net $names {
+        set track($region,$net) [expr {$base + $step * $index}]
+        set track($region,$net,span) {}
+        incr index
+    }
+}
+
+proc touch {region net x} {
+    global track
+    lappend track($region,$net,span) $x
+}
+
+proc draw_tracks {} {
+    global track
+    foreach key [array names track *,span] {
+        lassign [split $key ,] region net
+        set xs $track($key)
+        if {[llength $xs] == 0} continue
+        set y $track($region,$net)
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+proc stripe_x {name side} {
+    global dev
+    if {$side eq "left"} {
+        return $dev($name,left)
+    }
+    return $dev($name,right)
+}
+
+# source or drain stripe to a track
+proc sd {name side region net} {
+    global dev track
+    set x [stripe_x $name $side]
+    set y $track($region,$net)
+    rect metal1 [expr {$x - 0.115}] [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}] [expr {$x + 0.115}] $y
+    via1 $x $y
+    touch $region $net $x
+}
+
+# source or drain stripe to the rail
+proc sd_rail {name side} {
+    global dev rail
+    set x [stripe_x $name $side]
+    if {$dev($name,nmos)} {
+        set y $rail(bottom)
+    } else {
+        set y $rail(top)
+    }
+    rect metal1 [expr {$x - 0.115}] [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}] [expr {$x + 0.115}] $y
+}
+
+proc gate {name net} {
+    global dev track
+    lassign $dev($name,pad) x0 y0 x1 y1
+    set y $track(middle,$net)
+    set x $dev($name,x)
+    rect metal1 [expr {$x - 0.145}] [expr {($y0 + $y1) / 2.0}] [expr {$x + 0.145}] $y
+    via1 $x $y
+    touch middle $net $x
+}
+
+# guard ring to the rail, or to a track for a well of its own
+proc ring {name {region ""} {net ""}} {
+    global dev rail track
+    lassign $dev($name,ring) x0 y0 x1 y1
+    if {$region ne ""} {
+        set y $track($region,$net)
+        set x [expr {($x0 + $x1) / 2.0}]
+        rect metal1 $x0 [expr {($y0 + $y1) / 2.0}] $x1 $y
+        via1 $x $y
+        touch $region $net $x
+    } elseif {$dev($name,nmos)} {
+        rect metal1 $x0 $y0 $x1 $rail(bottom)
+    } else {
+        rect metal1 $x0 $y1 $x1 $rail(top)
+    }
+}
+
+# A dummy has every terminal on its row's rail; its gate reaches the ring through a bar.
+proc dummy {name} {
+    global dev
+    lassign $dev($name,pad) x0 y0 x1 y1
+    lassign $dev($name,ring) r0
+    rect metal1 $r0 $y0 $x1 $y1
+    sd_rail $name left
+    sd_rail $name right
+    ring $name
+}
+
+# metal3 jumper through several tracks of one net
+proc jumper {net x regions} {
+    global track
+    set ys {}
+    foreach region $regions {
+        set y $track($region,$net)
+        via2 $x $y
+        touch $region $net $x
+        lappend ys $y
+    }
+    rect metal3 [expr {$x - 0.25}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.25}] [tcl::mathfunc::max {*}$ys]
+}
+
+proc rails {x0 x1} {
+    global rail
+    rect metal1 $x0 [expr {$rail(bottom) - 0.3}] $x1 [expr {$rail(bottom) + 0.3}]
+    rect metal1 $x0 [expr {$rail(top) - 0.3}] $x1 [expr {$rail(top) + 0.3}]
+}
+
+# MIM capacitor
+
+# The plate's lower left corner goes to (x, y). Metal3 is the bottom plate; the top plate is
+# brought out on metal4 straight up to a track, where it drops to metal2.
+proc mim {name w l x y} {
+    global dev
+    box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [on_grid $x] [on_grid $y]
+    select clear
+    set dev($name,plate) [list $x $y [expr {$x + $x1 - $x0}] [expr {$y + $y1 - $y0}]]
+    set dev($name,x) [expr {$x + 0.2 + $w / 2.0}]
+    set dev($name,y) [expr {$y + 0.2 + $l / 2.0}]
+}
+
+proc mim_top {name region net} {
+    global dev track
+    set x $dev($name,x)
+    set y $track($region,$net)
+    rect metal4 [expr {$x - 0.3}] $dev($name,y) [expr {$x + 0.3}] $y
+    via3 $x $y
+    via2 $x $y
+    touch $region $net $x
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
+    label $name c $layer
+    port make
+}
+
+proc clear_cell {} {
+    global dev track rail
+    array unset dev
+    array unset track
+    array unset rail
+}
+
+proc row_top {names} {
+    global dev
+    set top {}
+    foreach name $names {
+        lappend top $dev($name,top)
+    }
+    return [tcl::mathfunc::max {*}$top]
+}
+
+# rx_envelope
+
+# One nfet row (dummy, rectifier M1, reset M2, shaping M4, output M6, dummy) under one pfet
+# row (dummy, pull-up M3, output M5, dummy). The hold capacitor sits to the left.
+clear_cell
+load rx_envelope
+
+tracks bottom -0.6 -0.7 {hold in shape det}
+set rail(bottom) -3.4
+set nfets {DN1 M1 M2 M4 M6 DN2}
+set cursor 0
+mos DN1 nfet_01v8 0.42 0.15 next 0
+mos M1 nfet_01v8_lvt 2 0.15 next 0
+mos M2 nfet_01v8 0.42 0.15 next 0
+mos M4 nfet_01v8_lvt 2 0.15 next 0
+mos M6 nfet_01v8 0.64 0.15 next 0
+mos DN2 nfet_01v8 0.42 0.15 next 0
+set middle [expr {[row_top $nfets] + 0.6}]
+tracks middle $middle 0.7 {in rst hold shape}
+set row_p [expr {$middle + 0.7 * 3 + 0.6}]
+set pfets {DP1 M3 M5 DP2}
+set nfet_end $cursor
+set cursor 0
+mos DP1 pfet_01v8 0.42 1 next $row_p
+mos M3 pfet_01v8 0.42 1 next $row_p
+mos M5 pfet_01v8 1.26 0.15 next $row_p
+mos DP2 pfet_01v8 0.42 0.15 next $row_p
+set top [expr {[row_top $pfets] + 0.6}]
+tracks top $top 0.7 {shape det}
+set rail(top) [expr {$top + 0.7 * 2}]
+
+foreach name {DN1 DN2 DP1 DP2} {
+    dummy $name
+}
+foreach name {M1 M2 M4 M6 M3 M5} {
+    ring $name
+}
+
+sd M1 left bottom in
+gate M1 in
+sd M1 right bottom hold
+sd M2 left bottom hold
+sd_rail M2 right
+gate M2 rst
+sd M4 left bottom shape
+sd_rail M4 right
+gate M4 hold
+sd M6 left bottom det
+sd_rail M6 right
+gate M6 shape
+sd_rail M3 left
+sd M3 right top shape
+gate M3 hold
+sd_rail M5 left
+sd M5 right top det
+gate M5 shape
+
+set x [expr {max($cursor, $nfet_end) + 0.5}]
+jumper in $x {bottom middle}
+jumper hold [expr {$x + 0.8}] {bottom middle}
+jumper shape [expr {$x + 1.6}] {bottom middle top}
+jumper det [expr {$x + 2.4}] {bottom top}
+set right [expr {$x + 2.9}]
+
+# hold capacitor, bottom plate down to the ground rail
+mim C1 2.5 2.5 -6.0 0.5
+mim_top C1 middle hold
+lassign $dev(C1,plate) x0 y0 x1 y1
+rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.0}] $rail(bottom)
+via2 [expr {$x0 + 0.75}] $rail(bottom)
+via1 [expr {$x0 + 0.75}] $rail(bottom)
+
+rails -6.5 $right
+draw_tracks
+pin vdd metal1 -6.5 [expr {$rail(top) - 0.3}] -5.5 [expr {$rail(top) + 0.3}]
+pin vss metal1 -6.5 [expr {$rail(bottom) - 0.3}] -5.5 [expr {$rail(bottom) + 0.3}]
+pin in metal2 [expr {$x - 0.15}] [expr {$track(middle,in) - 0.15}] [expr {$x + 0.15}] [expr {$track(middle,in) + 0.15}]
+pin rst metal2 [expr {$dev(M2,x) - 0.15}] [expr {$track(middle,rst) - 0.15}] [expr {$dev(M2,x) + 0.15}] [expr {$track(middle,rst) + 0.15}]
+pin det metal2 [expr {$x + 2.25}] [expr {$track(top,det) - 0.15}] [expr {$x + 2.55}] [expr {$track(top,det) + 0.15}]
+select top cell
+gds write $out_dir/rx_envelope.gds
+
+quit -noprompt
