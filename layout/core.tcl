@@ -258,6 +258,33 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+proc pin_track {name region net x} {
+    global track
+    set y $track($region,$net)
+    pin $name metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc pin_rail {name side x} {
+    global rail
+    set y $rail($side)
+    pin $name metal1 $x [expr {$y - 0.3}] [expr {$x + 1.0}] [expr {$y + 0.3}]
+}
+
+# coupling capacitor left of the rows: top plate up to the gate track, bottom plate on a
+# metal3 tab below it, which carries the in pin
+proc coupling {w} {
+    global dev track
+    set plate [expr {$w + 0.4}]
+    set y1 [expr {$track(middle,gate) - 1.8}]
+    set x1 -1.5
+    mim C1 $w $w [expr {$x1 - $plate - 1.66}] [expr {$y1 - $plate}]
+    mim_top C1 middle gate
+    lassign $dev(C1,plate) x0 y0
+    rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.5}] [expr {$y0 - 1.0}]
+    pin in metal3 [expr {$x0 + 0.5}] [expr {$y0 - 1.0}] [expr {$x0 + 1.5}] [expr {$y0 - 0.5}]
+    return $x0
+}
+
 proc clear_cell {} {
     global dev track rail
     array unset dev
@@ -281,7 +308,7 @@ proc row_top {names} {
 clear_cell
 load rx_envelope
 
-tracks bottom -0.6 -0.7 {hold in shape det}
+tracks bottom -0.6 -0.7 {in shape det hold}
 set rail(bottom) -3.4
 set nfets {DN1 M1 M2 M4 M6 DN2}
 set cursor 0
@@ -292,7 +319,7 @@ mos M4 nfet_01v8_lvt 2 0.15 next 0
 mos M6 nfet_01v8 0.64 0.15 next 0
 mos DN2 nfet_01v8 0.42 0.15 next 0
 set middle [expr {[row_top $nfets] + 0.6}]
-tracks middle $middle 0.7 {in rst hold shape}
+tracks middle $middle 0.7 {in rst shape hold}
 set row_p [expr {$middle + 0.7 * 3 + 0.6}]
 set pfets {DP1 M3 M5 DP2}
 set nfet_end $cursor
@@ -333,10 +360,13 @@ gate M5 shape
 
 set x [expr {max($cursor, $nfet_end) + 0.5}]
 jumper in $x {bottom middle}
-jumper hold [expr {$x + 0.8}] {bottom middle}
-jumper shape [expr {$x + 1.6}] {bottom middle top}
-jumper det [expr {$x + 2.4}] {bottom top}
-set right [expr {$x + 2.9}]
+jumper shape [expr {$x + 0.8}] {bottom middle top}
+jumper det [expr {$x + 1.6}] {bottom top}
+set right [expr {$x + 2.1}]
+
+# The hold node is kept short because every femtofarad on it divides the pulse's charge.
+# Its jumper drops onto the gate contact of M3, which lies between M1 and M2.
+jumper hold $dev(M3,x) {bottom middle}
 
 # hold capacitor, bottom plate down to the ground rail
 mim C1 2.5 2.5 -6.0 0.5
@@ -352,8 +382,158 @@ pin vdd metal1 -6.5 [expr {$rail(top) - 0.3}] -5.5 [expr {$rail(top) + 0.3}]
 pin vss metal1 -6.5 [expr {$rail(bottom) - 0.3}] -5.5 [expr {$rail(bottom) + 0.3}]
 pin in metal2 [expr {$x - 0.15}] [expr {$track(middle,in) - 0.15}] [expr {$x + 0.15}] [expr {$track(middle,in) + 0.15}]
 pin rst metal2 [expr {$dev(M2,x) - 0.15}] [expr {$track(middle,rst) - 0.15}] [expr {$dev(M2,x) + 0.15}] [expr {$track(middle,rst) + 0.15}]
-pin det metal2 [expr {$x + 2.25}] [expr {$track(top,det) - 0.15}] [expr {$x + 2.55}] [expr {$track(top,det) + 0.15}]
+pin det metal2 [expr {$x + 1.45}] [expr {$track(top,det) - 0.15}] [expr {$x + 1.75}] [expr {$track(top,det) + 0.15}]
 select top cell
 gds write $out_dir/rx_envelope.gds
+
+# rx_amp_stage
+
+# The transmission gate's nfet M3 and pfet M4 sit at the same x, one in each row, mirrored
+# about the channel, so that their gate and output connections are alike.
+clear_cell
+load rx_amp_stage
+
+tracks bottom -0.6 -0.7 {out gate}
+set rail(bottom) -2.1
+set cursor 0
+mos DN1 nfet_01v8 0.42 0.25 next 0
+mos M2 nfet_01v8_lvt 1.2 0.25 next 0
+mos M5 nfet_01v8 0.42 0.5 next 0
+mos M3 nfet_01v8 0.42 0.15 next 0
+mos DN2 nfet_01v8 0.42 0.15 next 0
+set nfet_end $cursor
+set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
+tracks middle $middle 0.7 {pre off gate pre_b}
+set row_p [expr {$middle + 0.7 * 3 + 0.6}]
+set cursor 0
+mos DP1 pfet_01v8 0.42 0.35 next $row_p
+mos M1 pfet_01v8_lvt 2.4 0.35 next $row_p
+mos M4 pfet_01v8 0.42 0.15 $dev(M3,x) $row_p
+mos DP2 pfet_01v8 0.42 0.15 next $row_p
+set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
+tracks top $top 0.7 {out gate}
+set rail(top) [expr {$top + 0.7 * 2}]
+
+foreach name {DN1 DN2 DP1 DP2} {
+    dummy $name
+}
+foreach name {M1 M2 M3 M4 M5} {
+    ring $name
+}
+
+sd M2 left bottom out
+sd_rail M2 right
+gate M2 gate
+sd M5 left bottom gate
+sd_rail M5 right
+gate M5 off
+sd M3 left bottom gate
+sd M3 right bottom out
+gate M3 pre
+sd_rail M1 left
+sd M1 right top out
+gate M1 gate
+sd M4 left top gate
+sd M4 right top out
+gate M4 pre_b
+
+set x [expr {max($cursor, $nfet_end) + 0.5}]
+jumper out $x {bottom top}
+jumper gate [expr {$x + 0.8}] {bottom middle top}
+set right [expr {$x + 1.3}]
+
+set left [coupling 5]
+rails $left $right
+draw_tracks
+pin_rail vdda top $left
+pin_rail vss bottom $left
+pin_track out top out $x
+pin_track pre middle pre $dev(M3,x)
+pin_track pre_b middle pre_b $dev(M4,x)
+pin_track off middle off $dev(M5,x)
+select top cell
+gds write $out_dir/rx_amp_stage.gds
+
+# rx_amp_stage1
+
+# The skew capacitor M8 stands next to the inverter's pfet M1, in its own well and with the
+# same orientation. The transmission gate is placed as in rx_amp_stage.
+clear_cell
+load rx_amp_stage1
+
+tracks bottom -0.6 -0.7 {out gate skew}
+set rail(bottom) -2.8
+set cursor 0
+mos DN1 nfet_01v8 0.42 0.15 next 0
+mos M2 nfet_01v8_lvt 2.6 0.15 next 0
+mos M5 nfet_01v8 0.42 0.5 next 0
+mos M7 nfet_01v8 0.42 1 next 0
+mos M3 nfet_01v8 0.84 0.15 next 0
+mos DN2 nfet_01v8 0.42 0.15 next 0
+set nfet_end $cursor
+set middle [expr {[row_top {DN1 M2 M5 M7 M3 DN2}] + 0.6}]
+tracks middle $middle 0.7 {pre off gate pre_b}
+set row_p [expr {$middle + 0.7 * 3 + 0.6}]
+set cursor 0
+mos DP1 pfet_01v8 0.42 0.35 next $row_p
+mos M8 pfet_01v8 1.6 1 next $row_p
+mos M1 pfet_01v8_lvt 8 0.35 next $row_p
+mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
+mos M6 pfet_01v8 0.42 0.5 next $row_p
+mos DP2 pfet_01v8 0.42 0.15 next $row_p
+set top [expr {[row_top {DP1 M8 M1 M4 M6 DP2}] + 0.6}]
+tracks top $top 0.7 {out gate skew}
+set rail(top) [expr {$top + 0.7 * 3}]
+
+foreach name {DN1 DN2 DP1 DP2} {
+    dummy $name
+}
+foreach name {M1 M2 M3 M4 M5 M6 M7} {
+    ring $name
+}
+ring M8 top skew
+
+sd M2 left bottom out
+sd_rail M2 right
+gate M2 gate
+sd M5 left bottom gate
+sd_rail M5 right
+gate M5 off
+sd M7 left bottom skew
+sd_rail M7 right
+gate M7 pre_b
+sd M3 left bottom gate
+sd M3 right bottom out
+gate M3 pre
+sd M8 left top skew
+sd M8 right top skew
+gate M8 gate
+sd_rail M1 left
+sd M1 right top out
+gate M1 gate
+sd M4 left top gate
+sd M4 right top out
+gate M4 pre_b
+sd_rail M6 left
+sd M6 right top skew
+gate M6 pre_b
+
+set x [expr {max($cursor, $nfet_end) + 0.5}]
+jumper out $x {bottom top}
+jumper gate [expr {$x + 0.8}] {bottom middle top}
+jumper skew [expr {$x + 1.6}] {bottom top}
+set right [expr {$x + 2.1}]
+
+set left [coupling 16]
+rails $left $right
+draw_tracks
+pin_rail vdda top $left
+pin_rail vss bottom $left
+pin_track out top out $x
+pin_track pre middle pre $dev(M3,x)
+pin_track pre_b middle pre_b $dev(M4,x)
+pin_track off middle off $dev(M5,x)
+select top cell
+gds write $out_dir/rx_amp_stage1.gds
 
 quit -noprompt
