@@ -58,6 +58,39 @@ signoff sim -j 1 signoff/beawick.toml armed_quiet --corner tt
 
 and the same with `--corner ss_cold` and `--corner ff_hot`.
 
+## Layout
+
+The three leaf cells are drawn by `layout/core.tcl` in Magic with the kit's transistor and MIM generators and straight wires, and `make layout` writes `build/layout/CELL.gds`. Every cell has an nfet row under a pfet row. Each transistor is one finger in its own guard ring (a substrate tap around an nfet, a well tap around a pfet), so every cell carries its own substrate and well ties. The gate contacts face the channel between the rows, where metal2 tracks carry the gate nets. Source and drain stripes leave the rows outwards, either to metal2 tracks or to the metal1 rails (vss at the bottom, vdd or vdda at the top). Metal3 jumpers join the tracks of one net, and a metal4 strap brings a MIM's top plate to its track. Ports are labelled on metal with the schematic's names.
+
+![Drawn core cells](layout.png)
+
+| Cell | nfet row, left to right | pfet row, left to right | Capacitor | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| rx_envelope | dummy, M1 rectifier, M2 reset, M4 shaping, M6 output, dummy | dummy, M3 pull-up, M5 output, dummy | 2.5 um hold MIM on the left | 498.0 | 33.9 |
+| rx_amp_stage | dummy, M2 inverter, M5 off, M3 switch, dummy | dummy, M1 inverter, M4 switch, dummy | 5 um coupling MIM on the left | 464.5 | 30.5 |
+| rx_amp_stage1 | dummy, M2 inverter, M5 off, M7 skew driver, M3 switch, dummy | dummy, M8 skew capacitor, M1 inverter, M4 switch, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1633.0 | 89.5 |
+
+Area and wiring capacitance are the figures CELL.area_um2 and CELL.wiring_fF of the runs below.
+
+The matching follows what the precharge cannot cancel:
+
+- The transmission gate's nfet M3 and pfet M4 are placed at the same x, one in each row and mirrored about the channel, with the gate net on the left stripe and out on the right stripe of both. Their wiring is therefore alike, so their charge injection at release cancels as in the schematic. They sit one above the other rather than in one row, which keeps each row to one well type.
+- In stage 1 the skew capacitor M8 stands next to the inverter's pfet M1 with the same orientation (gate contact at the bottom). Its guard ring is its own well tap and is tied to skew, as the schematic's body connection asks.
+- Each coupling MIM has its top plate (metal4) on the gate track and its bottom plate (metal3) on in, where a metal3 tab carries the in pin. The hold MIM of the detector has its top plate on hold and its bottom plate strapped to vss.
+- A dummy transistor ends each row on both sides. Its gate, source, drain and ring are all on that row's rail, and LVS drops it as a shorted device.
+
+The hold node of the detector is kept short and away from in, because every femtofarad on it divides the charge of one pulse (see the design note "Envelope hold node coupled to its input in the first layout").
+
+Each cell has a configuration of kind analog with its one locked row, judged on the extracted layout at tt, ss_cold and ff_hot:
+
+| Row | Cell | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+| loop_ringing | rx_amp_stage1 | 0.0071 | 0.0051 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
+| loop_ringing | rx_amp_stage | 0.108 (missed) | 0.0005 | 0.036 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
+| detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
+
+The middle stage rings too much at tt. The first swing of its out is 14.4 mV, and 3 ns later out overshoots its final value by 1.6 mV on the other side. The schematic gives 0.120 in the same bench at tt, so the layout does not cause it. With the next stage held off (its gate clamped, its coupling capacitor a plain load) the ratio falls to 0.074, so about a third of the overshoot comes from the next stage's own precharge loop pulling back on the shared node. The figure also follows the source resistance, from 0.114 at 500 ohm to 0.095 at 2 kohm (stage_loop at tt, run once with `signoff sim`). The bench uses 1 kohm, about the output resistance of a shorted stage 1 or 2. A fix needs a change of sizes in the stage, which the layout cannot make.
+
 ## Benches
 
 | Bench | What it does |
@@ -65,5 +98,7 @@ and the same with `--corner ss_cold` and `--corner ff_hot`.
 | precharge | Tian loop gain of each shorted stage in the chain with its real neighbours, stage 1's loaded output pole with the switches open, then settling from off through kit-cell drivers |
 | armed_quiet | rx_core behind the antenna, asleep, precharge, 2 us armed with 0.3 mV rms seeded input noise; counts det rising edges |
 | wavelet | one rising and one falling wavelet 10 ns after listening starts, then a bisection for the smallest wavelet of each polarity that fires det |
+| stage_loop | shorted stages from an ideal supply, a 10 mV step at in through 160 ohm (stage 1) or 1 kohm (middle stage), each loaded by the next stage behind its coupling capacitor as in rx_core; prints the ringing ratio of the stage that the configuration names in `stage_loop_dut` |
+| envelope_pulse | rx_envelope behind the last two buffers of rx_core, a 0.5 ns pulse 20 ns after det_rst falls and det_rst again 20 ns later; prints detect_ns, or 50 when det misses the pulse, falls early or does not clear |
 
 The loop-gain chains use open copies of the two stage cells, written into the precharge deck with the gate node split. The deck prints the current error between each copy and its cell (0.005% at tt), so a size changed in a schematic but not in the copy shows up there.
