@@ -29,11 +29,12 @@ logic: $(VVP)
 
 layout: $(LAYOUT)
 
-# Magic returns 0 after a Tcl error in the script, so every GDS is checked afterwards
+# Magic returns 0 after a Tcl error in the script, so every GDS is checked afterwards.
+# Its input is /dev/null so that it leaves instead of waiting at its prompt.
 $(LAYOUT) &: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "Magic wrote no $$gds (see build/layout/magic.log)"; exit 1; }; done
 
 # picture of the drawn cells, outside CI
