@@ -89,7 +89,7 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 | loop_ringing | rx_amp_stage | 0.108 (missed) | 0.0005 | 0.036 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
 | detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
 
-The middle stage rings too much at tt. The first swing of its out is 14.4 mV, and 3 ns later out overshoots its final value by 1.6 mV on the other side. The schematic gives 0.120 in the same bench at tt, so the layout does not cause it. With the next stage held off (its gate clamped, its coupling capacitor a plain load) the ratio falls to 0.074, so about a third of the overshoot comes from the next stage's own precharge loop pulling back on the shared node. The figure also follows the source resistance, from 0.114 at 500 ohm to 0.095 at 2 kohm (stage_loop at tt, run once with `signoff sim`). The bench uses 1 kohm, about the output resistance of a shorted stage 1 or 2. A fix needs a change of sizes in the stage, which the layout cannot make.
+The middle stage rings too much at tt. The first swing of its out is 14.4 mV, and 3 ns later out overshoots its final value by 1.6 mV on the other side. The schematic gives 0.120 in the same bench at tt, so the layout does not cause it. With the next stage held off (its gate clamped, its coupling capacitor a plain load) the ratio falls to 0.074, so about a third of the overshoot comes from the next stage's own precharge loop pulling back on the shared node. The figure also follows the source resistance, from 0.114 at 500 ohm to 0.095 at 2 kohm (stage_loop at tt, run once with `signoff sim`). The bench uses 1 kohm, about the output resistance of a shorted stage 1 or 2. A fix needs a change of sizes in the stage, which the layout cannot make. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
 
 ## Benches
 
