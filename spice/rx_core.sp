@@ -33,10 +33,8 @@ xbuf3p env_in buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 xenv vdd vss env_in det_rst det rx_envelope
 
 * wire estimates
+* The stages abut, so the wires between them are drawn and extracted with the cells.
 cw_in in vss 10f
-cw_out1 out1 vss 2f
-cw_out2 out2 vss 2f
-cw_out3 out3 vss 2f
 cw_env env_in vss 3f
 cw_det det vss 5f
 .ends rx_core
