@@ -1,7 +1,7 @@
 # Beawick receiver: netlists, logic builds, benches and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := rx_rectifier rx_level_shifter rx_amp_stage1 rx_amp_stage rx_envelope
+CELLS := rx_bias rx_rectifier rx_level_shifter rx_amp_stage1 rx_amp_stage rx_envelope
 CONFIG := signoff/beawick.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
