@@ -6,7 +6,7 @@ Beawick wake path, 100 mV burst held to the end
 
 * The receiver loads the tank and lowers the pin's peak, so the step is raised by the
 * loaded-to-unloaded peak ratio of the tt wake run (244 mV for 250 mV) to put 100 mV on the pin.
-.param amplitude=0.1 pin_ratio=0.976
+.param amplitude=0.1 pin_ratio=0.976 bias_scale=1
 
 vsupply vdd 0 {vdd}
 
@@ -20,8 +20,18 @@ xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 * wake_clr held low by a kit cell
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-xrectifier vdd rx_in hold ref wake_clr 0 rx_rectifier
-xshifter vdd 0 hold ref wake_clr wake rx_level_shifter
+* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
+* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
+ibias_r bias_r 0 {4n*bias_scale}
+ibias_l bias_l 0 {8n*bias_scale}
+
+xrectifier vdd rx_in hold ref wake_clr bias_r 0 rx_rectifier
+xshifter vdd 0 hold ref wake_clr bias_l wake rx_level_shifter
+
+* trip finder, open during the transient
+ehold hold_source 0 vol='v(ref) + v(sweep)'
+vsweep sweep 0 0
+rsource hold_source hold 1e15
 cwire_hold hold 0 5f
 cwire_ref ref 0 5f
 cwire_wake wake 0 10f
@@ -35,7 +45,7 @@ xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(ref) v(wake) v(vdd)
+save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(sweep)
 tran 0.1n 11u
 
 * rising wake edges across half of vdd
@@ -58,5 +68,21 @@ let hold_final_mv = hold_end*1e3
 let hold_slope = (hold_end - hold_9u)*1e3/2
 echo "hold_final_mv = $&hold_final_mv"
 echo "hold_slope_mv_per_us = $&hold_slope"
+
+* this sample's trip and resting hold
+meas tran rest_level find rise at=0.95u
+let hold_rest_mv = rest_level*1e3
+echo "hold_rest_mv = $&hold_rest_mv"
+alter rsource = 1k
+dc vsweep -0.02 0.12 0.0005
+let trip_level = v(wake) - v(vdd)/2
+meas dc trip_at find v(sweep) when trip_level=0 rise=1
+let trip_mv = trip_at*1e3
+echo "trip_mv = $&trip_mv"
+setplot tran1
+let margin_100_mv = dc1.trip_mv - hold_final_mv
+echo "margin_100_mv = $&margin_100_mv"
+let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
+echo "trip_over_rest_mv = $&trip_over_rest_mv"
 .endc
 .end

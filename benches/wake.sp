@@ -3,7 +3,7 @@
 .include channel.sp
 .include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param amplitude=0.25
+.param amplitude=0.25 bias_scale=1
 
 vsupply vdd 0 {vdd}
 
@@ -19,10 +19,20 @@ xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 vclr clr_source 0 pwl(0 {vdd} 6.2u {vdd} 6.2005u 0 6.52u 0 6.5205u {vdd})
 xclr_driver clr_source 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
+* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
+* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
+ibias_r bias_r 0 {4n*bias_scale}
+ibias_l bias_l 0 {8n*bias_scale}
+
 vrectifier vdd vdd_rectifier 0
-xrectifier vdd_rectifier rx_in hold ref wake_clr 0 rx_rectifier
+xrectifier vdd_rectifier rx_in hold ref wake_clr bias_r 0 rx_rectifier
 vshifter vdd vdd_shifter 0
-xshifter vdd_shifter 0 hold ref wake_clr wake rx_level_shifter
+xshifter vdd_shifter 0 hold ref wake_clr bias_l wake rx_level_shifter
+
+* trip finder, open during the transient
+ehold hold_source 0 vol='v(ref) + v(sweep)'
+vsweep sweep 0 0
+rsource hold_source hold 1e15
 cwire_hold hold 0 5f
 cwire_ref ref 0 5f
 cwire_wake wake 0 10f
@@ -36,7 +46,7 @@ xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 
 .control
 set num_threads=1
-save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(wake_clr) i(vshifter) i(vrectifier)
+save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(wake_clr) v(sweep) i(vshifter) i(vrectifier)
 tran 0.1n 11.4u
 
 * A wake that never comes is read 100 ns after its burst ends, so the row fails with a value.
@@ -73,6 +83,22 @@ let rewake_level = v(wake) - v(vdd)/2 + 10*(time gt 11.39e-6)
 meas tran rewake_at when rewake_level=0 rise=1 from=6.55u
 let rewake_delay = (rewake_at - 6.3e-6) * 1e6
 echo "wake_time_us = $&rewake_delay"
+
+* this sample's trip and resting hold
+meas tran rest_level find rise at=0.95u
+let hold_rest_mv = rest_level * 1e3
+echo "hold_rest_mv = $&hold_rest_mv"
+alter rsource = 1k
+dc vsweep -0.02 0.12 0.0005
+let trip_level = v(wake) - v(vdd)/2
+meas dc trip_at find v(sweep) when trip_level=0 rise=1
+let trip_mv = trip_at * 1e3
+echo "trip_mv = $&trip_mv"
+setplot tran1
+let margin_250_mv = hold_rise_mv - dc1.trip_mv
+echo "margin_250_mv = $&margin_250_mv"
+let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
+echo "trip_over_rest_mv = $&trip_over_rest_mv"
 
 meas tran rectifier_current avg i(vrectifier) from=0.5u to=0.95u
 meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u

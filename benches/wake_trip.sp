@@ -1,22 +1,30 @@
-* Level shifter trip: hold swept slowly upward from the rectifier's own ref
+* Level shifter trip: hold swept up from the rectifier's own ref, then stepped across the trip
 
-.param source_ohms=1meg
+.param sigma=5m bias_scale=1
 
 vsupply vdd 0 {vdd}
 
-* rectifier for its ref only, its hold left alone
-xrectifier vdd 0 hold_rectifier ref 0 0 rx_rectifier
+* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
+* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
+ibias_r bias_r 0 {4n*bias_scale}
+ibias_l bias_l 0 {8n*bias_scale}
 
-* hold = ref + sweep, through a source resistance
+* rectifier for its ref only, its hold left alone
+xrectifier vdd 0 hold_rectifier ref 0 bias_r 0 rx_rectifier
+
+* hold = ref + sweep + step, through a source resistance
 vsweep sweep 0 0
-ehold hold_source 0 vol='v(ref) + v(sweep)'
-rsource hold_source hold {source_ohms}
+vstep step 0 pwl(0 0 2u 0 2.001u {8*sigma})
+ehold hold_source 0 vol='v(ref) + v(sweep) + v(step)'
+rsource hold_source hold 1meg
 vshifter vdd vdd_shifter 0
-xshifter vdd_shifter 0 hold ref 0 wake rx_level_shifter
+xshifter vdd_shifter 0 hold ref 0 bias_l wake rx_level_shifter
+chold hold 0 100f
 
 .control
 set num_threads=1
-dc vsweep -0.05 0.15 0.001
+save v(sweep) v(ref) v(hold) v(wake) v(vdd) i(vshifter)
+dc vsweep -0.05 0.15 0.0005
 let wake_level = v(wake) - v(vdd)/2
 meas dc trip_at find v(sweep) when wake_level=0 rise=1
 let trip_mv = trip_at*1e3
@@ -27,5 +35,16 @@ echo "ref_mv = $&ref_mv"
 meas dc shifter_current find i(vshifter) at=0
 let shifter_na = shifter_current*1e9
 echo "i_shifter_dc_na = $&shifter_na"
+
+* from 4 sigma below the trip to 4 sigma above it at 2 us
+let start = trip_at - 4*5e-3
+alter vsweep dc = $&start
+tran 2n 8u
+let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 7.99e-6)
+meas tran wake_at when wake_level=0 rise=1 from=2u
+let trip_delay_us = (wake_at - 2e-6)*1e6
+echo "trip_delay_us = $&trip_delay_us"
+meas tran below_peak max v(wake) from=0.5u to=2u
+echo "wake_below_trip = $&below_peak"
 .endc
 .end
