@@ -1,6 +1,6 @@
 * Level shifter trip: hold swept up from the rectifier's own ref, then stepped across the trip
 
-.param sigma=5m bias_scale=1
+.param bias_scale=1
 
 vsupply vdd 0 {vdd}
 
@@ -14,7 +14,7 @@ xrectifier vdd 0 hold_rectifier ref 0 bias_r 0 rx_rectifier
 
 * hold = ref + sweep + step, through a source resistance
 vsweep sweep 0 0
-vstep step 0 pwl(0 0 2u 0 2.001u {8*sigma})
+vstep step 0 pulse(0 0 2u 1n 1n 10u 20u)
 ehold hold_source 0 vol='v(ref) + v(sweep) + v(step)'
 rsource hold_source hold 1meg
 vshifter vdd vdd_shifter 0
@@ -36,9 +36,13 @@ meas dc shifter_current find i(vshifter) at=0
 let shifter_na = shifter_current*1e9
 echo "i_shifter_dc_na = $&shifter_na"
 
-* from 4 sigma below the trip to 4 sigma above it at 2 us
-let start = trip_at - 4*5e-3
+* From 4 sigma below the trip to 4 sigma above it at 2 us. Sigma is that of the trip less
+* the resting hold over the false_wake samples.
+let sigma = 5e-3
+let start = trip_at - 4*sigma
+let step_size = 8*sigma
 alter vsweep dc = $&start
+alter @vstep[pulse] = [ 0 $&step_size 2u 1n 1n 10u 20u ]
 tran 2n 8u
 let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 7.99e-6)
 meas tran wake_at when wake_level=0 rise=1 from=2u

@@ -1,8 +1,9 @@
 * Beawick receiver top level
 
 .subckt beawick_rx vdd vss rx_in clk rst_n wake rx_edge rx_data
-xrectifier vdd rx_in hold ref wake_clr vss rx_rectifier
-xshifter vdd vss hold ref wake_clr wake rx_level_shifter
+xbias vdd vss bias_r bias_l rx_bias
+xrectifier vdd rx_in hold ref wake_clr bias_r vss rx_rectifier
+xshifter vdd vss hold ref wake_clr bias_l wake rx_level_shifter
 xcore vdd vss rx_in det pre pre_b off det_rst rx_core
 xlogic vdd vss clk rst_n wake det pre pre_b off det_rst wake_clr rx_edge rx_data rx_logic
 
