@@ -100,6 +100,13 @@ echo "margin_250_mv = $&margin_250_mv"
 let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
 echo "trip_over_rest_mv = $&trip_over_rest_mv"
 
+* time for hold to reach 4 sigma (5 mV each) above this sample's trip
+let overdrive = dc1.trip_at + 20e-3
+let lift = v(hold) - v(ref)
+meas tran overdrive_at when lift=$&overdrive rise=1 from=1u
+let hold_at_overdrive_us = (overdrive_at - 1e-6)*1e6
+echo "hold_at_overdrive_us = $&hold_at_overdrive_us"
+
 meas tran rectifier_current avg i(vrectifier) from=0.5u to=0.95u
 meas tran shifter_current avg i(vshifter) from=0.5u to=0.95u
 let rectifier_na = rectifier_current * 1e9
