@@ -54,7 +54,7 @@ T {sink reference; long standard device, its mismatch counts twice at hold} 340 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l27 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 800 630 0 0 {name=l28 sig_type=std_logic lab=rf_in}
-T {pump coupling, four times the pump node's own capacitance} 740 490 0 0 0.2 0.2 {}
+T {pump coupling; 0.9 of the pin swing reaches the pump node} 740 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M1 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l30 sig_type=std_logic lab=vb}

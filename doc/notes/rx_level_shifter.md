@@ -19,3 +19,11 @@ The first cut had a 4 um wide gain-stage gate, a 5 um by 5 um capacitor on the S
 ## Slow fall after wake_clr
 
 With the biased rectifier in place, the wake bench pulled hold to vss with wake_clr at 6.2 us, yet wake was still high 0.8 us later. The compare node falls on the tail's few nanoamperes and the gain-stage output rises on a fraction of the bias, so the output needs microseconds to fall, while the sequencer releases the wake latch 220 ns into DISCHARGE. The shifter now takes wake_clr. While it is high, an NMOS holds compare at vss and a PMOS holds the gain-stage output at vdd, and wake falls 4.8 ns after wake_clr at tt (wake bench, wake_fall_ns).
+
+## Slow mirror node
+
+With the input pair of the new converter and a mirror load of 2/8 um devices, a 40 mV step of hold across the trip gave no wake within 6 us (wake_trip at tt). The mirror's input node follows hold with a time constant of its gate capacitance times n·UT over the pair's current, about 1 us there. The loads are now 1/2 um, which gave 1.9 us.
+
+## Decision pinned at vss
+
+Below the trip the output side of the mirror pulls the decision node into triode, about 30 mV above vss, and on a standing current of a few nanoamperes it then needs microseconds to reach the second stage's threshold. A generator gated by the second stage's output, and then one gated by the decision node itself, each left the delay near 2 us, because the first tens of millivolts still came from the standing current. Three times more tail current brought the delay to 0.99 us at tt and 1.78 us at ss_cold with half the bias (wake_trip), for 32 nA in the cell at tt.

@@ -23,3 +23,15 @@ wake_clr first pulled hold to vss. The diodes then ran hard forward out of vb fo
 ## Time step drift
 
 With a 0.1 ns step and the trapezoidal rule a small hold node drifts negative by one or two millivolts a wavelet. This is integration error, not leakage: one W = 10 um diode on an 8 fF hold, four wavelets, gave -4.5 mV at a 10 ps step, -1.9 mV at 2 ps and -1.0 mV at 1 ps. In a trial of the biased doubler under a 100 mV burst, the trapezoidal rule gave a hold 4 mV below ref while Gear integration gave 2.2 mV above it (3.1 mV with trapezoidal at reltol 1e-4). Every bench that carries the rectifier therefore runs with method=gear.
+
+## Large diodes lose the rise
+
+For the mismatch budget we first gave every diode 20/1 um (about 1 mV of threshold sigma each, single-device runs at tt). A 250 mV burst then lifted hold by only 26 mV, against 51 mV with 4/1 um diodes and 65 mV with 2/0.5 um, at the same 0.85 to 0.94 of the pin's swing on the pump node (rectifier alone, tt). The pump's swing couples through the diodes' own capacitance onto hold and vb, which swung by 100 mV and 80 mV peak to peak, so the diodes see less of it. The diodes are now 4/1 um, and the sinks, which add no capacitance to the pump, carry the area instead.
+
+## Slow pump node
+
+The coupling capacitor dominates the pump node, so with the clamp diode carrying only the hold current the pump node's pole was several microseconds at the lowest bias. The clamp is now a follower from vdd with its gate on vb, and a sink on the pump node (with its copy in the replica) gives it three times the hold current, so the pump node settles three times faster without moving hold's rest level.
+
+## Bias stacks
+
+The stacks of diodes from vdd followed the corner by a factor of 300 and nothing woke at ss_cold. The cell now takes its current from rx_bias through its `bias` port.
