@@ -52,6 +52,7 @@ The trip must sit above the settled hold of a 100 mV burst (H100) and below the 
 | tt | wake | nominal | | 61.1 | 29.3 | | 31.9 (H250 - T) |
 | ss_cold | wake | nominal | | 69.4 | 31.3 | | 38.1 (H250 - T) |
 | ff_hot | wake | nominal | | 50.9 | 29.3 | | 21.6 (H250 - T) |
+| ff_hot | wake | 20 | | 50.0 mean, 39.8 min | 29.2 mean | 4.8 | 9.6 (H250 - T, missed) |
 
 A 100 mV burst lifts hold only about 5 mV above its resting level at tt, so T - H100 is set almost entirely by mismatch. About 3.5 mV of the sigma comes from the rectifier (resting hold) and 3.8 mV from the level shifter (trip).
 
@@ -70,4 +71,4 @@ The benches drive the `bias` ports with bench current sinks at 4 nA and 8 nA unt
 
 ## Open problems
 
-The sigma of the trip less the resting hold, 5 mV at tt, is about the window's half-width divided by four, so the worst of 20 samples sits at the 10 mV margin. A second doubler stage would add rise faster than it adds offset, but at 1.62 V it needs the headroom of two more diode drops, and it is not designed yet. The margins at ss_cold and ff_hot over 20 samples are not yet all measured.
+The sigma of the trip less the resting hold, 5 mV at tt, is about the window's half-width divided by four, so the worst of 20 samples sits at the 10 mV margin. A second doubler stage would add rise faster than it adds offset, but at 1.62 V it needs the headroom of two more diode drops, and it is not designed yet. Over 20 samples at ff_hot one sample misses the 10 mV margin above the trip by 0.4 mV (wake bench), and the wake time there reaches 3.04 us for the burst that starts in DISCHARGE.
