@@ -49,6 +49,7 @@ The trip must sit above the settled hold of a 100 mV burst (H100) and below the 
 | Corner | Bench | Samples | H100 (mV) | H250 (mV) | T (mV) | Sigma of T less resting hold (mV) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | false_wake | 20 | 10.3 mean, 14.4 max | | 29.6 mean | 5.0 | 10.0 (T - H100) |
+| ss_cold | false_wake | 20 | 8.0 mean, 12.1 max | | 31.4 mean | 5.3 | 13.8 (T - H100) |
 | tt | wake | nominal | | 61.1 | 29.3 | | 31.9 (H250 - T) |
 | ss_cold | wake | nominal | | 69.4 | 31.3 | | 38.1 (H250 - T) |
 | ff_hot | wake | nominal | | 50.9 | 29.3 | | 21.6 (H250 - T) |
