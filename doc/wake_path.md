@@ -72,4 +72,6 @@ The benches drive the `bias` ports with bench current sinks at 4 nA and 8 nA unt
 
 ## Open problems
 
-The sigma of the trip less the resting hold, 5 mV at tt, is about the window's half-width divided by four, so the worst of 20 samples sits at the 10 mV margin. A second doubler stage would add rise faster than it adds offset, but at 1.62 V it needs the headroom of two more diode drops, and it is not designed yet. Over 20 samples at ff_hot one sample misses the 10 mV margin above the trip by 0.4 mV (wake bench), and the wake time there reaches 3.04 us for the burst that starts in DISCHARGE.
+The sigma of the trip less the resting hold, 5 mV at tt, is about the window's half-width divided by four, so the worst of 20 samples sits at the 10 mV margin. A second doubler stage would add rise faster than it adds offset, but at 1.62 V it needs the headroom of two more diode drops, and it is not designed yet. The power_up bench does not pass yet. The input pair's wells sit on vdd, so a 10 us supply ramp couples hold up to about 1.4 V, and the bias mirrors' 4 um long gates take the nanoampere bias far longer than the ramp to charge (vb at 0.08 V 2 us after the ramp, power_up at tt with bench sinks ramped with the supply). A trial with the wells on the tail and 1 um mirrors kept hold near 0.1 V and started vb by 12 us, but hold still overtook ref and wake rose during the ramp, and the margin above the trip at tt fell by 6 mV, so that change is not taken.
+
+Over 20 samples at ff_hot one sample misses the 10 mV margin above the trip by 0.4 mV (wake bench), and the wake time there reaches 3.04 us for the burst that starts in DISCHARGE.
