@@ -6,7 +6,7 @@ Beawick wake path, 100 mV burst held to the end
 
 * The receiver loads the tank and lowers the pin's peak, so the step is raised by the
 * loaded-to-unloaded peak ratio of the tt wake run (244 mV for 250 mV) to put 100 mV on the pin.
-.param amplitude=0.1 pin_ratio=0.976 bias_scale=1
+.param amplitude=0.1 pin_ratio=0.976
 
 vsupply vdd 0 {vdd}
 
@@ -20,10 +20,7 @@ xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 * wake_clr held low by a kit cell
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
-* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
-ibias_r bias_r 0 {4n*bias_scale}
-ibias_l bias_l 0 {8n*bias_scale}
+xbias vdd 0 bias_r bias_l rx_bias
 
 xrectifier vdd rx_in hold ref wake_clr bias_r 0 rx_rectifier
 xshifter vdd 0 hold ref wake_clr bias_l wake rx_level_shifter

@@ -18,11 +18,7 @@ xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 * wake_clr held low by a kit cell
 xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
-* the tree. They follow the ramp from 0 V, so this bench shows nothing yet of the reference's
-* own start-up.
-ibias_r bias_r 0 pwl(0 0 10u 4n)
-ibias_l bias_l 0 pwl(0 0 10u 8n)
+xbias vdd 0 bias_r bias_l rx_bias
 
 xrectifier vdd rx_in hold ref wake_clr bias_r 0 rx_rectifier
 xshifter vdd 0 hold ref wake_clr bias_l wake rx_level_shifter

@@ -16,12 +16,14 @@ vtx tx 0 0
 xchannel tx rx_in channel
 
 * the top level's wiring, with an ammeter in each block's supply
+vmeter_bias vdd vdd_bias 0
 vmeter_rectifier vdd vdd_rectifier 0
 vmeter_shifter vdd vdd_shifter 0
 vmeter_core vdd vdd_core 0
 vmeter_logic vdd vdd_logic 0
-xrectifier vdd_rectifier rx_in hold ref wake_clr 0 rx_rectifier
-xshifter vdd_shifter 0 hold ref wake_clr wake rx_level_shifter
+xbias vdd_bias 0 bias_r bias_l rx_bias
+xrectifier vdd_rectifier rx_in hold ref wake_clr bias_r 0 rx_rectifier
+xshifter vdd_shifter 0 hold ref wake_clr bias_l wake rx_level_shifter
 xcore vdd_core 0 rx_in det pre pre_b off det_rst rx_core
 xlogic vdd_logic 0 clk rst_n wake det pre pre_b off det_rst wake_clr rx_edge rx_data rx_logic
 cwire_rx_in rx_in 0 20f
@@ -41,10 +43,11 @@ cload_data rx_data 0 20f
 
 .control
 set num_threads=1
-save i(vsupply) i(vmeter_rectifier) i(vmeter_shifter) i(vmeter_core) i(vmeter_logic) v(wake) v(off)
+save i(vsupply) i(vmeter_bias) i(vmeter_rectifier) i(vmeter_shifter) i(vmeter_core) i(vmeter_logic) v(wake) v(off)
 run
 * the last microsecond, long after reset has put the sequencer to sleep
 meas tran total_avg avg i(vsupply) from=2u to=3u
+meas tran bias_avg avg i(vmeter_bias) from=2u to=3u
 meas tran rectifier_avg avg i(vmeter_rectifier) from=2u to=3u
 meas tran shifter_avg avg i(vmeter_shifter) from=2u to=3u
 meas tran core_avg avg i(vmeter_core) from=2u to=3u
@@ -52,11 +55,13 @@ meas tran logic_avg avg i(vmeter_logic) from=2u to=3u
 meas tran wake_peak max v(wake) from=2u to=3u
 meas tran off_low min v(off) from=2u to=3u
 let standby = -total_avg * 1e9
+let bias = bias_avg * 1e9
 let rectifier = rectifier_avg * 1e9
 let shifter = shifter_avg * 1e9
 let core = core_avg * 1e9
 let logic = logic_avg * 1e9
 echo "i_standby_na = $&standby"
+echo "i_bias_na = $&bias"
 echo "i_rectifier_na = $&rectifier"
 echo "i_shifter_na = $&shifter"
 echo "i_core_na = $&core"

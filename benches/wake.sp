@@ -3,7 +3,7 @@
 .include channel.sp
 .include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param amplitude=0.25 bias_scale=1
+.param amplitude=0.25
 
 vsupply vdd 0 {vdd}
 
@@ -19,10 +19,7 @@ xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 vclr clr_source 0 pwl(0 {vdd} 6.2u {vdd} 6.2005u 0 6.52u 0 6.5205u {vdd})
 xclr_driver clr_source 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
-* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
-* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
-ibias_r bias_r 0 {4n*bias_scale}
-ibias_l bias_l 0 {8n*bias_scale}
+xbias vdd 0 bias_r bias_l rx_bias
 
 vrectifier vdd vdd_rectifier 0
 xrectifier vdd_rectifier rx_in hold ref wake_clr bias_r 0 rx_rectifier

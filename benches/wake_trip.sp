@@ -1,13 +1,10 @@
 * Level shifter trip: hold swept up from the rectifier's own ref, then stepped across the trip
 
-.param bias_scale=1
+.param
 
 vsupply vdd 0 {vdd}
 
-* Bench current sinks stand in for rx_bias (4 nA and 8 nA at tt) until that cell is in
-* the tree; bias_scale moves both by the factor of 2 allowed to the reference.
-ibias_r bias_r 0 {4n*bias_scale}
-ibias_l bias_l 0 {8n*bias_scale}
+xbias vdd 0 bias_r bias_l rx_bias
 
 * rectifier for its ref only, its hold left alone
 xrectifier vdd 0 hold_rectifier ref 0 bias_r 0 rx_rectifier
