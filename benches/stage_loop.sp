@@ -4,9 +4,9 @@ Shorted amplifier stage: ringing of out after a 10 mV step at in
 
 * Two chains as in rx_core, both precharged (pre high, pre_b and off low) from an ideal supply.
 * Chain a judges stage 1 behind the antenna's 160 ohm, loaded by stage 2 behind its coupling
-* capacitor. Chain b judges a middle stage behind 1 kohm, about the output resistance of a
-* shorted stage 1 or 2, loaded by the next stage. The configuration names the stage under test
-* in the variable stage_loop_dut (1 for stage 1, 2 for a middle stage).
+* capacitor. Chain b judges a middle stage as stage 2, behind a shorted stage 1 and loaded by
+* the next stage. The configuration names the stage under test in the variable stage_loop_dut
+* (1 for stage 1, 2 for a middle stage).
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,8 +26,14 @@ xa3 vdd vss a2 a3 pre pre_b off rx_amp_stage
 xa_load a3 vss vss vdd vdd a_buf sky130_fd_sc_hd__inv_1
 
 * chain b
-rsource_b step in_b 1k
-cw_in_b in_b vss 2f
+* A shorted stage is no resistor. Its output impedance is 1/gm at DC (520 ohm at tt) but rises
+* to 2 to 3 kohm at tt and near 10 kohm at ss_cold between 100 MHz and 1 GHz, where the loop
+* rings, so the middle stage is driven from a real stage 1 with the step in series.
+rsource_b in_b1 vss 160
+cw_in_b in_b1 vss 10f
+xb1 vdd vss in_b1 b1 pre pre_b off rx_amp_stage1
+cw_b1 b1 vss 2f
+vstep_b in_b b1 pwl(0 0 5n 0 5.02n 10m)
 xb2 vdd vss in_b b2 pre pre_b off rx_amp_stage
 cw_b2 b2 vss 2f
 xb3 vdd vss b2 b3 pre pre_b off rx_amp_stage
