@@ -4,11 +4,11 @@ Precharge amplifier: loop gain of each shorted stage, then settling from off
 .include ../spice/rx_core.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Open copies of the two stage cells for the loop gain. They carry exactly the devices of
-* xschem/rx_amp_stage1.sch and xschem/rx_amp_stage.sch, with the inverter gate brought
-* out as gin so that the loop can be broken between the switch side and the inverter.
+* Open copies of the two stage cells for the schematic loop gain. They carry exactly the
+* devices of xschem/rx_amp_stage1.sch and xschem/rx_amp_stage.sch, with the inverter gate
+* brought out as gin so that the loop can be broken between the switch side and the inverter.
 .subckt stage1_open vdda vss in out pre pre_b off gate gin
-xcc in gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc gate in sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
 xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115
 xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
@@ -20,11 +20,11 @@ xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=
 .ends
 
 .subckt stage_open vdda vss in out pre pre_b off gate gin
-xcc in gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcc gate in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
 xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.35 as=0.35 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
-xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 .ends
 
@@ -78,6 +78,43 @@ iic3 0 gc3 dc 0 ac 0
 cwc3 c3 vss 2f
 xlc c3 vac vss buffer_load
 
+* step chains, shorted, for the ringing of each stage
+* The whole loop lies inside each cell, so this is the figure of the drawn stages. A 10 mV step
+* sits in series at the input of stage 1 (chain e), 2 (chain f) or 3 (chain g), behind what
+* drives that input in rx_core, and each stage is loaded by its real next stage.
+xtx_e 0 rx_e channel
+vstep_e in_e rx_e pwl(0 0 5n 0 5.02n 10m)
+cwe_in in_e vss 10f
+xe1 vac vss in_e e1 pre_ac preb_ac off_ac rx_amp_stage1
+cwe1 e1 vss 2f
+xe2 vac vss e1 e2 pre_ac preb_ac off_ac rx_amp_stage
+cwe2 e2 vss 2f
+xe3 vac vss e2 e3 pre_ac preb_ac off_ac rx_amp_stage
+cwe3 e3 vss 2f
+xle e3 vac vss buffer_load
+
+xtx_f 0 in_f channel
+cwf_in in_f vss 10f
+xf1 vac vss in_f f1 pre_ac preb_ac off_ac rx_amp_stage1
+cwf1 f1 vss 2f
+vstep_f f1s f1 pwl(0 0 5n 0 5.02n 10m)
+xf2 vac vss f1s f2 pre_ac preb_ac off_ac rx_amp_stage
+cwf2 f2 vss 2f
+xf3 vac vss f2 f3 pre_ac preb_ac off_ac rx_amp_stage
+cwf3 f3 vss 2f
+xlf f3 vac vss buffer_load
+
+xtx_g 0 in_g channel
+cwg_in in_g vss 10f
+xg1 vac vss in_g g1 pre_ac preb_ac off_ac rx_amp_stage1
+cwg1 g1 vss 2f
+xg2 vac vss g1 g2 pre_ac preb_ac off_ac rx_amp_stage
+cwg2 g2 vss 2f
+vstep_g g2s g2 pwl(0 0 5n 0 5.02n 10m)
+xg3 vac vss g2s g3 pre_ac preb_ac off_ac rx_amp_stage
+cwg3 g3 vss 2f
+xlg g3 vac vss buffer_load
+
 * stage 1 released, for its loaded output pole
 * The big inductor holds the inverter at its own trip for the operating point and opens
 * above a few hertz; the 1 Tohm resistors give the floating gates a DC level only.
@@ -112,6 +149,8 @@ set num_threads=1
 
 * operating point while precharged
 op
+let supply = v(vdd)
+set supply = $&supply
 let i1 = -i(vsup1)
 let gm1 = @m.xa1.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xa1.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds1 = @m.xa1.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xa1.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
@@ -209,7 +248,41 @@ echo "stage1_cout_ff = $cout1_ff"
 echo "stage1_tau_ns = $tau1_ns"
 echo "loop_unity_hz = $&fu1 $&fu2 $&fu3"
 echo "loop_margin_deg = $&pm1 $&pm2 $&pm3"
-echo "phase_margin_deg = $&pm_worst"
+echo "open_loop_phase_margin_deg = $&pm_worst"
+
+* ringing after the step, as in stage_loop: the first swing is the largest excursion from the
+* final value, and r is the largest swing on the far side after it over the first swing
+* The settling chain stays unpowered here, because its controls switch within these 40 ns
+* and, under some mismatch samples, held the time step at femtoseconds for minutes.
+save e1 f2 g3 xcore.xstage1.gate xcore.xstage2.gate xcore.xstage3.gate xcore.vdda1 xcore.vdda2 vdd
+alter vdd dc = 0
+tran 2p 40n
+alter vdd dc = $supply
+let after = time gt 5n
+let late = time gt 35n
+foreach node e1 f2 g3
+  let v_fin = mean(v($node)*late)/mean(late)
+  let dev = (v($node) - v_fin)*after
+  let first = vecmax(abs(dev))
+  let at_peak = abs(dev) ge first
+  let t_peak = vecmax(at_peak*time)
+  let side = vecmax(at_peak*dev) + vecmin(at_peak*dev)
+  let side = side/abs(side)
+  let far = vecmax(-side*dev*(time gt t_peak))
+  let ratio_$node = far/first
+
+* two-pole loop: damping from the ratio of successive swings, then the phase margin
+* A ratio near zero reads as a damping near 1, so r is clamped at 1e-6.
+  let r = max(ratio_$node, 1e-6)
+  let zeta = -ln(r)/sqrt(pi^2 + ln(r)^2)
+  let margin_$node = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+end
+let pm_min = min(margin_e1, min(margin_f2, margin_g3))
+echo "stage1_ringing = $&ratio_e1"
+echo "stage2_ringing = $&ratio_f2"
+echo "stage3_ringing = $&ratio_g3"
+echo "ringing_margin_deg = $&margin_e1 $&margin_f2 $&margin_g3"
+echo "phase_margin_deg = $&pm_min"
 
 * settling from off, with the small-signal chains unpowered
 alter vac dc = 0
