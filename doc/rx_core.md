@@ -10,7 +10,7 @@ The skew is a PMOS capacitor (1.6/1 um, in its own well) between the gate and a 
 
 ## Stages 2 and 3, buffers and detector
 
-Stages 2 and 3 are the same cell without the skew, at about 60 uA each while precharged (PMOS 2.4/0.35 um, NMOS 1.2/0.25 um) behind 5 um square coupling capacitors. That keeps stage 1's load near 18 fF. Once released they rest at a rail and draw almost nothing. Three kit-device inverters on vdd buffer stage 3 into the envelope detector. The detector is a diode-connected LVT NMOS charging a 2.5 um square MIM hold capacitor, a reset NMOS on det_rst, a shaping inverter with a weak pull-up and an LVT pull-down (low trip, so one short pulse trips it) and an output inverter.
+Stages 2 and 3 are the same cell without the skew, at about 60 uA each while precharged (PMOS 2.4/0.35 um, NMOS 1.2/0.25 um) behind 5 um square coupling capacitors. That keeps stage 1's load near 20 fF. Their precharge switch is wide on the nfet side (3/0.15 um), because at ss_cold the switch has only about 0.8 V of drive at mid-rail and a narrow one lets its gate pole fall onto the output pole, where the loop rings. The pfet half is 2/0.25 um. A standard pfet at L = 0.15 um leaks nanoamperes at ff_hot with the 1.7 V that an armed stage 3 holds across it, and at 0.25 um its channel area also matches the nfet's, so the charges at release cancel (see the design note "Middle stage rang in its precharge loop"). Once released they rest at a rail and draw almost nothing. Three kit-device inverters on vdd buffer stage 3 into the envelope detector. The detector is a diode-connected LVT NMOS charging a 2.5 um square MIM hold capacitor, a reset NMOS on det_rst, a shaping inverter with a weak pull-up and an LVT pull-down (low trip, so one short pulse trips it) and an output inverter.
 
 ## Supply filters
 
@@ -26,26 +26,28 @@ Schematic with estimated wire loads, from the runs listed below the table.
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| precharge.phase_margin_deg (worst stage) | 70.4 | 74.0 | 82.1 | 60 min |
-| precharge.settle_ns | 53.8 | 47.2 | 57.7 | 80 max |
+| precharge.phase_margin_deg, from the ringing (worst stage) | 67.4 | 63.8 | 69.0 | 60 min |
+| ringing ratio of stage 1 / 2 / 3 after a 10 mV step | 0.007 / 0.030 / 0.002 | 0.003 / 0.026 / 0.057 | 0.020 / 0.011 / 0.000 | |
+| precharge.open_loop_phase_margin_deg (worst stage) | 81.6 | 81.6 | 87.4 | |
+| precharge.settle_ns | 53.5 | 38.4 | 57.7 | 80 max |
 | stage-1 current while precharged, ideal supply (uA) | 220 | 81 | 405 | 150 to 250 at tt |
 | stage-1 gm (mS) | 1.90 | 1.31 | 2.16 | 1 min at ss_cold |
 | stage-1 gain A1 | 11.2 | 15.2 | 8.1 | |
-| stage-1 C_out (fF) | 18.6 | 18.7 | 18.8 | |
-| tau1 (ns) | 0.110 | 0.217 | 0.070 | 0.4 max |
-| static skew (mV) | 22.6 | 18.6 | 28.2 | 17 to 36 |
+| stage-1 C_out (fF) | 20.2 | 19.6 | 18.8 | |
+| tau1 (ns) | 0.120 | 0.227 | 0.070 | 0.4 max |
+| static skew (mV) | 22.6 | 18.6 | 28.3 | 17 to 36 |
 | vdda1 step across release (mV) | -0.2 | -0.2 | 0.1 | 1 max |
-| filter tau vdda1 / vdda2 (ns) | 25.8 / 25.8 | 28.7 / 30.4 | 22.4 / 22.2 | 20 min |
+| filter tau vdda1 / vdda2 (ns) | 25.9 / 25.3 | 28.8 / 28.5 | 22.5 / 22.0 | 20 min |
 | filter drop vdda1 / vdda2 (mV) | 41 / 46 | 17 / 21 | 66 / 71 | |
-| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 43.6 / 31.0 | 44.3 / 31.7 | 47.7 / 35.1 | 45 at tt, 70 |
-| det delay after a 100 mV wavelet, rising / falling (ns) | 0.7 / 1.4 | 1.1 / 1.8 | 0.6 / 1.3 | 10 max |
+| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 44.0 / 31.3 | 48.4 / 34.3 | 46.9 / 33.2 | 45 at tt, 70 |
+| det delay after a 100 mV wavelet, rising / falling (ns) | 0.8 / 1.5 | 1.2 / 1.9 | 0.6 / 1.3 | 10 max |
 | armed_quiet.false_detections (20 samples) | 0 | 0 | 0 | 0 |
 | least distance of stage 1's gate from its trip while armed (mV) | 21.2 to 22.1 | 17.0 to 18.1 | 26.8 to 27.6 | |
 | core current in sleep (nA) | 0.85 to 1.42 | 0.03 | 110 to 153 | 25 at tt |
 | core current from vdd in the last 70 ns of precharge (uA) | 290 to 296 | 101 to 153 | 568 to 817 | |
 | core current armed, listening (uA) | 229 to 243 | 75 to 86 | 444 to 459 | 400 at tt |
 
-Ranges are over the 20 mismatch samples of armed_quiet (2 samples for the tt precharge current). The precharge current is what the core takes from vdd while the filter capacitors still supply part of the load, so the stages themselves draw somewhat more. The smallest-wavelet search is a bisection of eight steps (0.37 mV), so its figures move by one step when the time step is halved. Halving every bench's time step at tt moved settle_ns by 0.03 ns, the skew by 0.01 mV and the detection delay by 0.01 ns.
+Ranges are over the 20 mismatch samples of armed_quiet (2 samples for the tt precharge current). The armed_quiet rows were taken before the middle stages got their wider switch and have not been run again. The wider switch raised the smallest wavelet at ss_cold from 44.3 to 48.4 mV (wavelet, nominal sample). The precharge current is what the core takes from vdd while the filter capacitors still supply part of the load, so the stages themselves draw somewhat more. The smallest-wavelet search is a bisection of eight steps (0.37 mV), so its figures move by one step when the time step is halved. Halving every bench's time step at tt moved settle_ns by 0.03 ns, the skew by 0.01 mV and the detection delay by 0.01 ns. Halving the step of the ringing run in precharge at tt moved no ratio by more than 3e-6.
 
 Two crossings were run once with `--at vdd=...`. At ff_hot and 1.62 V nothing comes near a limit (margin 73.9 degrees, settling 41 ns, skew 21.4 mV, smallest wavelet 42.1 mV). At ss_cold and 1.98 V the margin is 66.0 degrees, settling takes 65 ns because the high R and C give a 30 ns filter with a 45 mV drop, and the vdda1 step across release is 1.05 mV, just over its 1 mV target. The skew there is 23.3 mV and the smallest wavelet 44.3 mV. These crossing figures were taken before the detector change, which does not touch the precharge bench.
 
@@ -67,7 +69,7 @@ The three leaf cells are drawn by `layout/core.tcl` in Magic with the kit's tran
 | Cell | nfet row, left to right | pfet row, left to right | Capacitor | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
 | rx_envelope | dummy, M1 rectifier, M2 reset, M4 shaping, M6 output, dummy | dummy, M3 pull-up, M5 output, dummy | 2.5 um hold MIM on the left | 498.0 | 33.9 |
-| rx_amp_stage | dummy, M2 inverter, M5 off, M3 switch, dummy | dummy, M1 inverter, M4 switch, dummy | 5 um coupling MIM on the left | 464.5 | 30.5 |
+| rx_amp_stage | dummy, M2 inverter, M5 off, M3 switch, dummy | dummy, M1 inverter, M4 switch, dummy | 5 um coupling MIM on the left | 494.0 | 32.8 |
 | rx_amp_stage1 | dummy, M2 inverter, M5 off, M7 skew driver, M3 switch, dummy | dummy, M8 skew capacitor, M1 inverter, M4 switch, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1633.0 | 89.5 |
 
 Area and wiring capacitance are the figures CELL.area_um2 and CELL.wiring_fF of the runs below.
@@ -85,20 +87,20 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 
 | Row | Cell | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
-| loop_ringing | rx_amp_stage1 | 0.0071 | 0.0051 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
-| loop_ringing | rx_amp_stage | 0.108 (missed) | 0.0005 | 0.036 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
+| loop_ringing | rx_amp_stage1 | 0.0001 | 0.0054 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
+| loop_ringing | rx_amp_stage | 0.025 | 0.034 | 0.009 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
 | detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
 
-The middle stage rings too much at tt. The first swing of its out is 14.4 mV, and 3 ns later out overshoots its final value by 1.6 mV on the other side. The schematic gives 0.120 in the same bench at tt, so the layout does not cause it. With the next stage held off (its gate clamped, its coupling capacitor a plain load) the ratio falls to 0.074, so about a third of the overshoot comes from the next stage's own precharge loop pulling back on the shared node. The figure also follows the source resistance, from 0.114 at 500 ohm to 0.095 at 2 kohm (stage_loop at tt, run once with `signoff sim`). The bench uses 1 kohm, about the output resistance of a shorted stage 1 or 2. A fix needs a change of sizes in the stage, which the layout cannot make. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
+With its wide switch the middle stage settles like a single pole at every corner, so its first swing is small (1.1 mV at tt, 9.2 mV at ss_cold, 0.7 mV at ff_hot) and there is hardly a second one. stage_loop drives the middle stage from a real shorted stage 1 with the step in series, because a shorted stage is not a resistor. Its output impedance is 520 ohm at DC at tt but 2 to 3 kohm between 100 MHz and 1 GHz, and near 10 kohm at ss_cold, where the loop rings. With the 1 kohm source that the bench used before, the same sizes give 0.12 at ss_cold on the schematic. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
 
 ## Benches
 
 | Bench | What it does |
 |---|---|
-| precharge | Tian loop gain of each shorted stage in the chain with its real neighbours, stage 1's loaded output pole with the switches open, then settling from off through kit-cell drivers |
+| precharge | ringing of each shorted stage after a 10 mV step in series at its input, with its real neighbours, and the phase margin of a two-pole loop with that ringing; Tian loop gain of the open copies as a schematic cross-check; stage 1's loaded output pole with the switches open; then settling from off through kit-cell drivers |
 | armed_quiet | rx_core behind the antenna, asleep, precharge, 2 us armed with 0.3 mV rms seeded input noise; counts det rising edges |
 | wavelet | one rising and one falling wavelet 10 ns after listening starts, then a bisection for the smallest wavelet of each polarity that fires det |
-| stage_loop | shorted stages from an ideal supply, a 10 mV step at in through 160 ohm (stage 1) or 1 kohm (middle stage), each loaded by the next stage behind its coupling capacitor as in rx_core; prints the ringing ratio of the stage that the configuration names in `stage_loop_dut` |
+| stage_loop | shorted stages from an ideal supply, a 10 mV step at in through 160 ohm (stage 1) or in series behind a shorted stage 1 (middle stage), each loaded by the next stage behind its coupling capacitor as in rx_core; prints the ringing ratio of the stage that the configuration names in `stage_loop_dut` |
 | envelope_pulse | rx_envelope behind the last two buffers of rx_core, a 0.5 ns pulse 20 ns after det_rst falls and det_rst again 20 ns later; prints detect_ns, or 50 when det misses the pulse, falls early or does not clear |
 
-The loop-gain chains use open copies of the two stage cells, written into the precharge deck with the gate node split. The deck prints the current error between each copy and its cell (0.005% at tt), so a size changed in a schematic but not in the copy shows up there.
+The whole precharge loop lies inside each stage cell, so phase_margin_deg comes from the ringing of the cells themselves and follows the extracted netlists once the layout is simulated. The ratio r of each swing to the one before gives the damping as zeta = -ln r / sqrt(pi^2 + ln^2 r), and the phase margin is atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A ratio of 0.095 reads as about 60 degrees, and a ratio below 1e-6 is read as 1e-6 (76 degrees). The loop-gain chains use open copies of the two stage cells, written into the precharge deck with the gate node split. The deck prints the current error between each copy and its cell (0.005% at tt), so a size changed in a schematic but not in the copy shows up there.
