@@ -23,8 +23,8 @@ xskc skew gate skew skew sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=
 xcc gate in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmp out gin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
 xmn out gin vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.25 ad=0.35 as=0.35 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
-xswn gate pre out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xswn gate pre out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xswp out pre_b gate vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xoff gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 .ends
 

@@ -399,7 +399,7 @@ set cursor 0
 mos DN1 nfet_01v8 0.42 0.25 next 0
 mos M2 nfet_01v8_lvt 1.2 0.25 next 0
 mos M5 nfet_01v8 0.42 0.5 next 0
-mos M3 nfet_01v8_lvt 1 0.15 next 0
+mos M3 nfet_01v8 3 0.15 next 0
 mos DN2 nfet_01v8 0.42 0.15 next 0
 set nfet_end $cursor
 set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
@@ -408,7 +408,7 @@ set row_p [expr {$middle + 0.7 * 3 + 0.6}]
 set cursor 0
 mos DP1 pfet_01v8 0.42 0.35 next $row_p
 mos M1 pfet_01v8_lvt 2.4 0.35 next $row_p
-mos M4 pfet_01v8 1 0.25 $dev(M3,x) $row_p
+mos M4 pfet_01v8 2 0.25 $dev(M3,x) $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
 set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
 tracks top $top 0.7 {out gate}

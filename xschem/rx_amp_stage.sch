@@ -40,24 +40,25 @@ C {lab_pin.sym} 220 70 0 0 {name=l14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 180 100 0 0 {name=l15 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 220 130 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M3
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -130 0 0 {name=l18 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 580 -100 0 0 {name=l19 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 620 -70 0 0 {name=l20 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 -100 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {precharge switch, LVT so that the gate pole stays far above the loop's crossover at ss_cold,
-where a standard half has only about 0.8 V of drive; leaks about 0.2 nA into the gate at ff_hot} 640 -110 0 0 0.2 0.2 {}
-T {pfet half at L = 0.25: at 0.15 it leaks nanoamperes into the gate at ff_hot while armed} 640 110 0 0 0.2 0.2 {}
+T {precharge switch, wide so that the gate pole stays far above the loop's crossover at ss_cold,
+where the nfet carries the loop with only about 0.8 V of drive} 640 -110 0 0 0.2 0.2 {}
+T {pfet half at L = 0.25: at 0.15 it leaks nanoamperes into the gate at ff_hot while armed;
+its area matches the nfet's, so their charge at release cancels} 640 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=M4
 L=0.25
-W=1
+W=2
 nf=1
 mult=1
 model=pfet_01v8
