@@ -91,7 +91,7 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 | loop_ringing | rx_amp_stage | 0.025 | 0.034 | 0.009 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
 | detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
 
-With its wide switch the middle stage settles like a single pole at every corner, so its first swing is small (1.1 mV at tt, 9.2 mV at ss_cold, 0.7 mV at ff_hot) and there is hardly a second one. stage_loop drives the middle stage from a real shorted stage 1 with the step in series, because a shorted stage is not a resistor. Its output impedance is 520 ohm at DC at tt but 2 to 3 kohm between 100 MHz and 1 GHz, and near 10 kohm at ss_cold, where the loop rings. With the 1 kohm source that the bench used before, the same sizes give 0.12 at ss_cold on the schematic. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
+With its wide switch the middle stage settles like a single pole at every corner, so its first swing is small (1.1 mV at tt, 9.2 mV at ss_cold, 0.7 mV at ff_hot) and there is hardly a second one. stage_loop drives the middle stage from a real shorted stage 1 with the step in series, because a shorted stage is not a resistor. Its output impedance is 520 ohm at DC at tt but 2 to 3 kohm between 100 MHz and 1 GHz, and near 10 kohm at ss_cold, where the loop rings. With the 1 kohm source that the bench used before, the same sizes give 0.12 at ss_cold on the schematic. The precharge bench on the extracted stages (run through a copy of the models configuration with layout keys for both stage cells) gives a phase margin of 67.6, 61.7 and 68.7 degrees at tt, ss_cold and ff_hot, and the worst stage is stage 3 at ss_cold with a ratio of 0.073. Settling there is 53.7, 38.4 and 58.2 ns. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
 
 ## Benches
 
