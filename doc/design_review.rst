@@ -223,3 +223,42 @@ The first cut was read as built: its netlists, benches and pending list, a clean
      - minor
      - both from the same run of the same sample
      - false_wake margin row
+
+Review of the wake path as designed
+-----------------------------------
+
+The second cut of the wake path (rx_rectifier and rx_level_shifter on the ports of rx_bias, with bench current sinks in place of rx_bias) was read by one fresh reviewer with the specification and the plan, before it was built into the top level. The reviewer ran the cells' benches at each corner, over 20 samples where a row asks for them, at half and twice the bias, and scratch decks for the supply ramps and the resting offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - V1 the trip less the settled hold of a 100 mV burst misses 10 mV at ff_hot (7.7 mV worst of 20 samples), because hold rests above ref by 2.8 mV at ss_cold and 9.7 mV at ff_hot: the follower's drain sits on vdd while its replica's sits on vb
+     - serious
+     - the replica sees the follower's drain-source voltage
+     - false_wake over 20 samples at every corner (row wake_margin_100)
+   * - V2 at ff_hot H250 - H100 is 37.1 mV against 8 sigma of 38.7 mV, and half or twice the bias moves the trip against one edge
+     - serious
+     - more rise against sigma (V1's offset back, then more doubler signal)
+     - wake and false_wake over 20 samples at every corner (rows wake_margin_250 and wake_margin_100)
+   * - V3 a 10 us or 1 ms supply ramp raises wake: hold has no capacitor of its own and follows the level shifter's well on vdd, and ref takes 23 us after the ramp to reach its operating point
+     - serious
+     - hold capacitor to vss, wake held low until the bias is up, faster start of ref and vb
+     - power_up (rows power_up and power_up_wake); bias (start-up rows)
+   * - V4 the standby bench still used the first cut's ports and could not run
+     - serious
+     - the bench runs rx_bias and passes the bias ports
+     - standby (row standby_current)
+   * - V5 the rectifier draws 27.9 nA and the level shifter 32.0 nA at tt against 10 and 25 nA in the plan's current table
+     - minor
+     - none needed: the standby total stays far under 200 nA (68.6 nA at tt)
+     - standby prints the current of each block
+   * - V6 the decision benches take sigma as 5 mV, while ss_cold gives 5.2 to 5.3 mV
+     - minor
+     - overdrive taken to cover every corner
+     - wake_trip (row wake_trip_delay)
+
+Found sound: the headroom at ss_cold at half, nominal and twice the bias; the decision time at ss_cold and ff_hot at half bias (2.0 and 2.8 us in all); the current generator, which draws under 0.13 nA at rest and cannot latch on a creep below the trip; wake_clr (wake falls in 3 to 5 ns and hold is back on ref by the end of DISCHARGE); the settled H100 (slope under 0.01 mV/us). Not checked by the reviewer: rx_bias itself, mismatch at half and twice the bias, supply ripple coupling into hold, the extracted layout.
