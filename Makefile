@@ -55,7 +55,7 @@ packet: all
 # each block's shortest bench once at the crossings of the supply, temperature and
 # process ranges, outside CI; doc/crossings.md records the table
 CROSSING_CORNERS := ss_1v62_cold,ff_1v62_hot,ss_low_rc,ff_high_rc,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSING_BENCHES := precharge wavelet clock_gate wake_trip wake
+CROSSING_BENCHES := bias wake_trip wake precharge wavelet envelope_pulse clock_gate
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	@cat build/crossings/spec/table.md
