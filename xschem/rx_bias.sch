@@ -13,43 +13,43 @@ C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {loop mirror diode, branch B} -60 190 0 0 0.2 0.2 {}
+T {loop mirror diode (branch B), 8 um2 for about 1.5 mV of offset} -60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNA W=1 L=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 420 330 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {branch A, 4 x B: current for the pair's diode node} 340 190 0 0 0.2 0.2 {}
+T {branch A, 4 x B, so that pa settles in about 1 us} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNC W=1 L=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 780 300 0 0 {name=l10 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 820 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {branch C, 2 x B: current for the chain's gate node} 740 190 0 0 0.2 0.2 {}
+T {branch C, 2 x B, drives the chain's gate pg} 740 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=MP3 W=1 L=4 nf=1 mult=2 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l14 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1220 330 0 0 {name=l15 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {pair diode, 2 units} 1140 190 0 0 0.2 0.2 {}
+T {pair diode, 2 units of 4 um2} 1140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 300 0 0 {name=MP4 W=1 L=4 nf=1 mult=8 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1580 300 0 0 {name=l18 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1620 330 0 0 {name=l19 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1620 300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {pair, 8 units: density ratio 16} 1540 190 0 0 0.2 0.2 {}
+T {pair, 8 units at a quarter of the diode's current: density ratio 16} 1540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 300 0 0 {name=MPO W=1 L=12 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l22 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2020 330 0 0 {name=l23 sig_type=std_logic lab=no}
 C {lab_pin.sym} 2020 300 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {output copy, about a sixth of branch A} 1940 190 0 0 0.2 0.2 {}
+T {output copy, L 12 um takes about a sixth of branch A (1.9 nA)} 1940 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=MP2a W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l25 sig_type=std_logic lab=p2a}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 630 0 0 {name=l27 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 600 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {self-cascode, saturated part: 5 x 10 um} -60 490 0 0 0.2 0.2 {}
+T {self-cascode, saturated part: 5 x 0.42/10 um, the shortest chain that holds the loop near 18 nA} -60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 600 0 0 {name=MP2b W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l29 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 380 600 0 0 {name=l30 sig_type=std_logic lab=pg}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 2020 570 0 0 {name=l45 sig_type=std_logic lab=p1a}
 C {lab_pin.sym} 1980 600 0 0 {name=l46 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2020 630 0 0 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2020 600 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {self-cascode, triode part: 8 x 10 um} 1940 490 0 0 0.2 0.2 {}
+T {self-cascode, triode part: 8 x 0.42/10 um} 1940 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=MP1b W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l49 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -20 900 0 0 {name=l50 sig_type=std_logic lab=pg}
@@ -116,19 +116,19 @@ C {lab_pin.sym} 420 1170 0 0 {name=l77 sig_type=std_logic lab=no}
 C {lab_pin.sym} 380 1200 0 0 {name=l78 sig_type=std_logic lab=no}
 C {lab_pin.sym} 420 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {output diode; short, so no settles within the ramp} 340 1090 0 0 0.2 0.2 {}
+T {output diode, L 4 um so that no settles within 20 us of the ramp} 340 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MOR W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l81 sig_type=std_logic lab=bias_r}
 C {lab_pin.sym} 780 1200 0 0 {name=l82 sig_type=std_logic lab=no}
 C {lab_pin.sym} 820 1230 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1200 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {bias_r, 2 units} 740 1090 0 0 0.2 0.2 {}
+T {bias_r, 2 x the diode's current} 740 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MOL W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l85 sig_type=std_logic lab=bias_l}
 C {lab_pin.sym} 1180 1200 0 0 {name=l86 sig_type=std_logic lab=no}
 C {lab_pin.sym} 1220 1230 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {bias_l, 4 units} 1140 1090 0 0 0.2 0.2 {}
+T {bias_l, 4 x the diode's current} 1140 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l90 sig_type=std_logic lab=s}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l94 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2020 1230 0 0 {name=l95 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2020 1200 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {start-up: copy of branch A lifts s} 1940 1090 0 0 0.2 0.2 {}
+T {start-up: small copy of branch A lifts s once the loop runs} 1940 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MS3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l97 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1500 0 0 {name=l98 sig_type=std_logic lab=vss}
