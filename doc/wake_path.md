@@ -9,34 +9,32 @@ The wake path is always on. It turns a 250 mV burst at rx_in into the 1.8 V wake
 
 ## Bias reference
 
-rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode stacks. It is a self-biased loop of three branches whose current is set by a long PMOS in triode, with no diode stack from vdd and no resistor.
+rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode stacks. It is a self-biased loop of three branches whose current is set by a PMOS self-cascode, partly in triode, with no diode stack from vdd and no resistor. Every device is a 1.8 V device.
 
-- **Self-cascode.** Thirteen thick-oxide pfet_g5v0d10v5 of W 0.42 um and L 18 um share one gate, pg. The five next to pg (MP2a to MP2e, 90 um) form a diode in saturation; the eight next to vdd (MP1a to MP1h, 144 um) sit in triode between vdd and node x. Thick oxide gives a lower current per square than the 1.8 V PMOS, so the chain is shorter for the same nanoamperes.
-- **Pair.** Two pfet_01v8_hvt of unit W 1 um and L 4 um hold x below vdd: MP3 (2 units, diode, from vdd) and MP4 (16 units, source on x). The pair runs near weak inversion at three times the current density in MP3, so vdd - x is a ΔVGS of about 112 mV at tt (112 mV at ss_cold, 117 mV at ff_hot).
-- **Loop mirror.** nfet_01v8 with W 1 um and L 8 um. MNB is the diode that takes MP4's current (branch B). MNA (3 units) feeds the pair's diode (branch A), and MNC (3 devices of 0.42/4 um) feeds the self-cascode's diode (branch C). Branch B is the smallest of the three, so little of the current through the triode part comes from the pair.
+- **Self-cascode.** Thirteen pfet_01v8_hvt of W 0.42 um and L 10 um share one gate, pg. The five next to pg (MP2a to MP2e) form a diode in saturation, and the eight next to vdd (MP1a to MP1h) sit in triode between vdd and node x.
+- **Pair.** Two pfet_01v8_hvt of unit W 1 um and L 4 um hold x below vdd: MP3 (2 units, diode, from vdd) and MP4 (8 units, source on x). MP3 carries four times MP4's current, so the current density differs by 16 and vdd - x is a ΔVGS of about 115 mV (111 mV at ss_cold, 118 mV at ff_hot).
+- **Loop mirror.** nfet_01v8 units of W 1 um and L 8 um. MNB is the diode that takes MP4's current (branch B, 2.9 nA at tt). MNA (4 units) feeds the pair's diode (branch A) and MNC (2 units) feeds the self-cascode's diode (branch C).
 
-**How the current is set.** The self-cascode's saturated part and its triode part share one gate, so at a given vdd - x they carry a current fixed by the chain's W/L, the mobility and UT², with the threshold voltage cancelled. The pair fixes vdd - x as a ΔVGS, which is also free of threshold voltage. The current therefore follows μ·UT² and the device ratios. The mobility falls with temperature while UT² rises, and ss and ff move both PMOS kinds alike. bias_r sinks 4.17 nA at ss_cold, 3.91 nA at tt and 3.70 nA at ff_hot. Long devices keep the supply dependence at 1.11 to 1.15 from 1.62 to 1.98 V.
+**How the current is set.** The two parts of the self-cascode share one gate, so at a given vdd - x they carry a current fixed by the chain's W/L, the mobility and UT², with the threshold voltage cancelled. The pair fixes vdd - x as a ΔVGS, which is also free of threshold voltage. The current therefore follows μ·UT² and the device ratios, and ss and ff move both PMOS kinds alike. bias_r sinks 4.00 nA at ss_cold, 4.12 nA at tt and 3.74 nA at ff_hot.
 
-**Outputs.** MPO, one unit of the pair's PMOS, copies half of branch A into the output diode MND (nfet_01v8, 1/8 um). bias_r is three of these units (MOR), and bias_l is six (MOL). Both sink into their consumer's diode-connected PMOS. From a port voltage of 0.6 V to vdd - 0.3 V an output moves by 8 to 11% (a swept port source at each corner).
+**Why it runs at 18 nA.** Thin oxide has about three times the gate capacitance per area of the first cut's thick oxide and passes more current per square, so the chain needs more squares for the same current and its gate node pg settles far more slowly. Its time constant goes as the square of the chain's length at a fixed inversion level, so we buy settling with current: the loop carries 17.6 nA at tt (B 2.9, A 12.0, C 5.8). Branch A is the largest because pa carries the most gate area. A weaker inversion in the chain would need fewer squares but leaves the loop gain close to one, which is slow and spreads the current with mismatch (see the design notes).
 
-**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state (its lowest bias_r is 3.7 nA at tt). Running, the start-up draws only the leak: 1.7 pA at tt and 40 pA at ff_hot.
+**Outputs.** MPO (W 1 um, L 12 um) copies about a sixth of branch A, 1.9 nA, into the output diode MND (nfet_01v8, 1/4 um). bias_r is two of these units (MOR) and bias_l four (MOL). Both sink into their consumer's diode-connected PMOS. The output mirror is outside the loop, but node no still has to settle within the ramp's 20 us, so its devices are kept short (L 4 um gave 0.44% at tt where L 8 um gave 1.4%).
+
+**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once (at ss_cold it peaks at twice its final value at the end of the ramp and dips 19% low 10 us later) before it settles.
 
 | Figure (bench bias) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bias_r, nA | 3.91 | 4.17 | 3.70 |
-| bias_l, nA | 7.79 | 8.29 | 7.37 |
-| supply ratio bias_r / bias_l, 1.62 to 1.98 V | 1.135 / 1.136 | 1.154 / 1.154 | 1.114 / 1.114 |
-| reference's own current from vdd, start-up included, nA | 6.34 | 6.61 | 6.18 |
-| bias_r 20 us after a 10 us ramp, off its settled value | 1.8% | 14.4% | 21.6% |
-| bias_r 20 us after a 1 ms ramp, off its settled value | 1.8% | 1.4% | 2.0% |
+| bias_r, nA | 4.12 | 4.00 | 3.74 |
+| bias_l, nA | 8.20 | 7.95 | 7.44 |
+| supply ratio bias_r / bias_l, 1.62 to 1.98 V | 1.149 / 1.149 | 1.158 / 1.158 | 1.137 / 1.138 |
+| reference's own current from vdd, start-up included, nA | 22.6 | 21.0 | 21.8 |
+| bias_r 20 us after a 10 us ramp, off its settled value | 0.44% | 7.6% | 3.5% |
+| bias_r 20 us after a 1 ms ramp, off its settled value | 0.05% | 0.05% | 0.07% |
 
-Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 2.63 to 5.76 nA (sigma 0.70 nA, 18%) and bias_l from 5.43 to 11.39 nA (sigma 1.36 nA).
+Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 3.41 to 5.70 nA (sigma 0.61 nA, 14.7%) and bias_l from 6.74 to 11.22 nA (sigma 1.21 nA, 15.1%). The 10 us start-up stays within 3.6% in every sample, and the reference's own current ranges from 19.2 to 28.2 nA.
 
-Two results are not met:
-- The loop settles slowly, with a time constant of tens of microseconds at 1 nA a branch, so the 10 us ramp misses the 10% bound at ss_cold and ff_hot.
-- The reference draws 6.3 nA against the 5 nA in the standby budget.
-
-doc/notes/rx_bias.md records both, with the trade between mismatch and settling that leads to them.
+The reference draws 22.6 nA at tt against the 5 nA in the standby budget. We found no 1.8 V version near 15 nA whose 10 us start-up met its 10% bound at all three corners (design notes).
 
 ## Rectifier
 
