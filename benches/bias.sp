@@ -37,8 +37,9 @@ xll3 bl3 bl3 ll3 ll3 sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 set num_threads=1
 save i(vcell1) i(vr1) i(vl1) i(vr2) i(vl2) i(vr3) i(vl3)
 
-* A reference without wavelets allows a coarse step: 1 us at most, finer where the ramp moves things
-tran 0.1u 1.8m 0 1u uic
+* The step is capped at 0.25 us because the loop rings for a few microseconds after the 10 us ramp:
+* a 1 us cap moved startup_10us_error_pct by up to 3.7 points against 0.25 us, which is within 0.3 of 0.1 us
+tran 0.1u 1.8m 0 0.25u uic
 let ir1 = i(vr1)*1e9
 let il1 = i(vl1)*1e9
 let iself1 = i(vcell1)*1e9
