@@ -19,9 +19,9 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 
 **Why it runs at 18 nA.** Thin oxide has about three times the gate capacitance per area of the first cut's thick oxide and passes more current per square, so the chain needs more squares for the same current and its gate node pg settles far more slowly. Its time constant goes as the square of the chain's length at a fixed inversion level, so we buy settling with current: the loop carries 17.6 nA at tt (B 2.9, A 12.0, C 5.8). Branch A is the largest because pa carries the most gate area. A weaker inversion in the chain would need fewer squares but leaves the loop gain close to one, which is slow and spreads the current with mismatch (see the design notes).
 
-**Outputs.** MPO (W 1 um, L 12 um) copies about a sixth of branch A, 1.9 nA, into the output diode MND (nfet_01v8, 1/4 um). bias_r is two of these units (MOR) and bias_l four (MOL). Both sink into their consumer's diode-connected PMOS. The output mirror is outside the loop, but node no still has to settle within the ramp's 20 us, so its devices are kept short (L 4 um gave 0.44% at tt where L 8 um gave 1.4%).
+**Outputs.** MPO (W 1 um, L 12 um) copies about a sixth of branch A, 1.9 nA, into the output diode MND (nfet_01v8, 1/4 um). bias_r is two of these units (MOR) and bias_l four (MOL). Both sink into their consumer's diode-connected PMOS. The output mirror is outside the loop, but node no still has to settle within the ramp's 20 us, so its devices are kept short. With L 8 um the 10 us start-up read 11.4% at ss_cold, against 4.1% with L 4 um.
 
-**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once (at ss_cold it peaks at twice its final value at the end of the ramp and dips 19% low 10 us later) before it settles.
+**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once (at ss_cold it peaks at twice its final value at the end of the ramp and dips about 20% low 10 us later) before it settles.
 
 | Figure (bench bias) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -29,10 +29,10 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 | bias_l, nA | 8.20 | 7.95 | 7.44 |
 | supply ratio bias_r / bias_l, 1.62 to 1.98 V | 1.149 / 1.149 | 1.158 / 1.158 | 1.137 / 1.138 |
 | reference's own current from vdd, start-up included, nA | 22.6 | 21.0 | 21.8 |
-| bias_r 20 us after a 10 us ramp, off its settled value | 0.44% | 7.6% | 3.5% |
+| bias_r 20 us after a 10 us ramp, off its settled value | 1.6% | 4.1% | 2.5% |
 | bias_r 20 us after a 1 ms ramp, off its settled value | 0.05% | 0.05% | 0.07% |
 
-Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 3.41 to 5.70 nA (sigma 0.61 nA, 14.7%) and bias_l from 6.74 to 11.22 nA (sigma 1.21 nA, 15.1%). The 10 us start-up stays within 3.6% in every sample, and the reference's own current ranges from 19.2 to 28.2 nA.
+Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 3.41 to 5.70 nA (sigma 0.61 nA, 14.7%) and bias_l from 6.74 to 11.22 nA (sigma 1.21 nA, 15.1%). The 10 us start-up stays within 3.3% in every sample, and the reference's own current ranges from 19.2 to 28.2 nA.
 
 The reference draws 22.6 nA at tt against the 5 nA in the standby budget. We found no 1.8 V version near 15 nA whose 10 us start-up met its 10% bound at all three corners (design notes).
 

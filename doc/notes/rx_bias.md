@@ -12,14 +12,20 @@ Every node of the loop settles with C/gm, and the loop's positive feedback stret
 
 We spend current in the loop and keep the chain short. The chain is 13 pfet_01v8_hvt of 0.42/10 um, and the loop carries 17.6 nA at tt. Branch A gets four times branch B, so the pair's gate node pa (the next largest capacitance) settles in about 1 us. The output copy runs at 1.9 nA into a short mirror (L 4 um), so that node no settles within the ramp. The start-up is the first cut's, with the same sizes.
 
-Bias bench: 0.44% at tt, 7.6% at ss_cold and 3.5% at ff_hot after the 10 us ramp, and 0.05 to 0.07% after the 1 ms ramp. Over 20 samples at tt, bias_r spreads by 14.7% and the worst 10 us start-up is 3.6%. Twelve samples at ss_cold and at ff_hot gave a worst start-up of 10.9% and 5.7%, so a sample at ss_cold can just miss the bound.
+Bias bench: 1.6% at tt, 4.1% at ss_cold and 2.5% at ff_hot after the 10 us ramp, and 0.05 to 0.07% after the 1 ms ramp. Over 20 samples at tt, bias_r spreads by 14.7% and the worst 10 us start-up is 3.3%. Twelve samples each at ss_cold and at ff_hot gave a worst start-up of 6.1% and 5.7%.
 
 ## What else was tried
+
+These runs used the bench's earlier 1 us cap on the time step (see below), so their 10 us start-up figures are a few points off. They were large enough that this does not change the conclusions.
 
 - Equal branches (A = B = C, a 16-unit pair) at 15 nA: 49% after the 10 us ramp at tt and 26% sigma over 20 samples, because ng and pa each carry the gate area of every device at one branch's current.
 - A shorter saturated part (1 or 2 devices against 8 in triode) shortens the chain to 20 to 55 um but brings G close to one. bias_r spread by 44 to 65% over 20 samples at tt, and the loop settled more slowly, not faster.
 - An output copy of 1 nA into a large output diode (L 16 um): the loop was close to its operating point 20 us after the ramp, but bias_r stayed near zero until 50 us at tt.
 - About 40 loops sized for 15 nA (mirror ratios, pair ratio, unit lengths and start-up sizes, each chain length fitted to 15 nA at tt). None met the 10 us start-up with margin at all three corners. The best reached 8 to 9% at one corner, and the figure moved by tens of percent between neighbouring start-up sizes, so we did not take a marginal pass.
+
+## Bench time step
+
+The bias bench capped the transient step at 1 us. After the 10 us ramp the loop rings for a few microseconds, and halving the cap moved startup_10us_error_pct by up to 3.7 points (7.6% against 4.1% at ss_cold). The bench now caps the step at 0.25 us, which lies within 0.3 points of a 0.1 us run at every corner and costs about 7 s a corner.
 
 ## Still open
 
