@@ -2,11 +2,11 @@
 
 ## What failed
 
-The first cut set its current with a self-cascode of 13 thick-oxide pfet_g5v0d10v5, while the receiver must use 1.8 V devices. Its loop ran at about 1 nA a branch, and 20 us after a 10 us ramp of vdd bias_r was still 14.4% off its settled value at ss_cold and 21.6% at ff_hot (bias bench, 10% allowed). Over 20 mismatch samples at tt bias_r spread by 18% (sigma).
+The first cut set its current with a self-cascode of 13 thick-oxide pfet_g5v0d10v5, while the receiver must use 1.8 V devices. Its loop ran at about 1 nA a branch, and 20 us after a 10 us ramp of vdd bias_r was still 14.4% off its settled value at ss_cold and 21.6% at ff_hot (bias bench with its earlier 1 us step, 10% allowed). Over 20 mismatch samples at tt bias_r spread by 18% (sigma).
 
 ## Cause
 
-Every node of the loop settles with C/gm, and the loop's positive feedback stretches that time by 1/(1 - G), where G is its gain at the operating point. The same factor multiplies each device's threshold mismatch into the current. The slowest node is the self-cascode's gate pg, which carries the whole chain. At a fixed inversion level its time constant goes as the square of the chain's length, and thin oxide makes it worse, because it has about three times the gate capacitance per area and needs more squares for the same current. A thin-oxide hvt chain with the first cut's ratios needed 13 x 0.42/20 um for 7 nA of bias_r, and its 10 us start-up was still 35% off at tt.
+Every node of the loop settles with C/gm, and the loop's positive feedback stretches that time by 1/(1 - G), where G is its gain at the operating point. The same factor multiplies each device's threshold mismatch into the current. The slowest node is the self-cascode's gate pg, which carries the whole chain. At a fixed inversion level its time constant goes as the square of the chain's length, and thin oxide makes it worse, because it has about three times the gate capacitance per area and needs more squares for the same current. A thin-oxide hvt chain with the first cut's ratios needed 13 x 0.42/20 um for 7 nA of bias_r, and its 10 us start-up was still 35% off at tt (1 us step).
 
 ## Fix
 
