@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l25 sig_type=std_logic lab=p2a}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 630 0 0 {name=l27 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 600 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {self-cascode, saturated part: 5 x 0.42/10 um, the shortest chain that holds the loop near 18 nA} -60 490 0 0 0.2 0.2 {}
+T {self-cascode, saturated part: 5 x 0.42/10 um, the shortest chain that holds the loop near 21 nA} -60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 600 0 0 {name=MP2b W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l29 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 380 600 0 0 {name=l30 sig_type=std_logic lab=pg}

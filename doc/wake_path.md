@@ -17,11 +17,11 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 
 **How the current is set.** The two parts of the self-cascode share one gate, so at a given vdd - x they carry a current fixed by the chain's W/L, the mobility and UT², with the threshold voltage cancelled. The pair fixes vdd - x as a ΔVGS, which is also free of threshold voltage. The current therefore follows μ·UT² and the device ratios, and ss and ff move both PMOS kinds alike. bias_r sinks 4.00 nA at ss_cold, 4.12 nA at tt and 3.74 nA at ff_hot.
 
-**Why it runs at 18 nA.** Thin oxide has about three times the gate capacitance per area of the first cut's thick oxide and passes more current per square, so the chain needs more squares for the same current and its gate node pg settles far more slowly. Its time constant goes as the square of the chain's length at a fixed inversion level, so we buy settling with current: the loop carries 17.6 nA at tt (B 2.9, A 12.0, C 5.8). Branch A is the largest because pa carries the most gate area. A weaker inversion in the chain would need fewer squares but leaves the loop gain close to one, which is slow and spreads the current with mismatch (see the design notes).
+**Why it runs at 21 nA.** Thin oxide has about three times the gate capacitance per area of the first cut's thick oxide and passes more current per square, so the chain needs more squares for the same current and its gate node pg settles far more slowly. Its time constant goes as the square of the chain's length at a fixed inversion level, so we buy settling with current: the loop carries 20.6 nA at tt (B 2.9, A 12.0, C 5.8). Branch A is the largest because it makes part of the pair's density ratio with current rather than area, which keeps MP4, and so the capacitance on pa, small. A weaker inversion in the chain would need fewer squares but leaves the loop gain close to one, which is slow and spreads the current with mismatch (see the design notes).
 
 **Outputs.** MPO (W 1 um, L 12 um) copies about a sixth of branch A, 1.9 nA, into the output diode MND (nfet_01v8, 1/4 um). bias_r is two of these units (MOR) and bias_l four (MOL). Both sink into their consumer's diode-connected PMOS. The output mirror is outside the loop, but node no still has to settle within the ramp's 20 us, so its devices are kept short. With L 8 um the 10 us start-up read 11.4% at ss_cold, against 4.1% with L 4 um.
 
-**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once (at ss_cold it peaks at twice its final value at the end of the ramp and dips about 20% low 10 us later) before it settles.
+**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once before it settles.
 
 | Figure (bench bias) | tt | ss_cold | ff_hot |
 |---|---|---|---|

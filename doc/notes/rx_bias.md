@@ -1,4 +1,4 @@
-# rx_bias: thick-oxide chain and a slow start-up, fixed by a thin-oxide loop at 18 nA
+# rx_bias: thick-oxide chain and a slow start-up, fixed by a thin-oxide loop at 21 nA
 
 ## What failed
 
@@ -10,7 +10,7 @@ Every node of the loop settles with C/gm, and the loop's positive feedback stret
 
 ## Fix
 
-We spend current in the loop and keep the chain short. The chain is 13 pfet_01v8_hvt of 0.42/10 um, and the loop carries 17.6 nA at tt. Branch A gets four times branch B, so the pair's gate node pa (the next largest capacitance) settles in about 1 us. The output copy runs at 1.9 nA into a short mirror (L 4 um), so that node no settles within the ramp. The start-up is the first cut's, with the same sizes.
+We spend current in the loop and keep the chain short. The chain is 13 pfet_01v8_hvt of 0.42/10 um, and the loop carries 20.6 nA at tt. Branch A gets four times branch B, so the pair's gate node pa settles in about 1 us with only 8 units on MP4. The output copy runs at 1.9 nA into a short mirror (L 4 um), so that node no settles within the ramp. The start-up is the first cut's, with the same sizes.
 
 Bias bench: 1.6% at tt, 4.1% at ss_cold and 2.5% at ff_hot after the 10 us ramp, and 0.05 to 0.07% after the 1 ms ramp. Over 20 samples at tt, bias_r spreads by 14.7% and the worst 10 us start-up is 3.3%. Twelve samples each at ss_cold and at ff_hot gave a worst start-up of 6.1% and 5.7%.
 
