@@ -131,18 +131,8 @@ xd2 vac vss d1 d2 pre_off preb_off off_ac gd2 gd2 stage_open
 rfloat2 gd2 d2 1t
 xd3 vac vss d2 d3 pre_ac preb_ac off_ac rx_amp_stage
 
-* settling chain: rx_core behind the antenna, controls through kit cells
-xchannel tx rx_in channel
-vtx tx 0 0
-xcore vdd vss rx_in det pre pre_b off det_rst rx_core
-
-voff_src off_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 1u 2u)
-vpre_src pre_src 0 pulse({vdd} 0 30n 0.2n 0.2n 100n 2u)
-vrst_src rst_src 0 pulse(0 {vdd} 150n 0.2n 0.2n 1u 2u)
-xoff_drv off_src vss vss vdd vdd off sky130_fd_sc_hd__inv_2
-xpre_drv pre_src vss vss vdd vdd pre sky130_fd_sc_hd__inv_2
-xpreb_drv pre vss vss vdd vdd pre_b sky130_fd_sc_hd__inv_2
-xrst_drv rst_src vss vss vdd vdd det_rst sky130_fd_sc_hd__inv_2
+* settling chain
+.include release_chain.sp
 
 .control
 set num_threads=1
