@@ -11,13 +11,13 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=ref}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=clr}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=bias}
 C {opin.sym} -400 240 0 0 {name=p7 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB1 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MB1 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {takes the current that rx_bias sinks from the port} -60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MT W=6 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {takes the current that rx_bias sinks from the port; the mirrors on bias are short so that the port charges little gate at start-up} -60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MT W=3 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 420 330 0 0 {name=l7 sig_type=std_logic lab=tail}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l26 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 420 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {second stage, as strong as MLA per square, so it flips at the pair's balance} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP2 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l30 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 820 630 0 0 {name=l31 sig_type=std_logic lab=trip}
@@ -63,7 +63,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CR model=cap_mim_m3_1 W=2 L
 C {lab_pin.sym} 1200 570 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 630 0 0 {name=l34 sig_type=std_logic lab=trip}
 T {carries trip up with vdd during a supply ramp} 1140 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MG3 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MG3 W=8 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l36 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1620 630 0 0 {name=l37 sig_type=std_logic lab=boost_a}
@@ -177,3 +177,35 @@ C {lab_pin.sym} 780 1800 0 0 {name=l108 sig_type=std_logic lab=clr_b}
 C {lab_pin.sym} 820 1830 0 0 {name=l109 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 820 1800 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {and trip high, so wake falls at once} 740 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MRP1 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l112 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1220 1830 0 0 {name=l113 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1220 1800 0 0 {name=l114 sig_type=std_logic lab=vdd}
+T {bias detector: about a quarter of the port current} 1140 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MRD W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l115 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1580 1800 0 0 {name=l116 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1620 1830 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1800 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MRN W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l119 sig_type=std_logic lab=ready_b}
+C {lab_pin.sym} -20 2100 0 0 {name=l120 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 20 2130 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2100 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {four times MRD, against MRP2 at one time MRP1} -60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MRP2 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2100 0 0 {name=l124 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 420 2130 0 0 {name=l125 sig_type=std_logic lab=ready_b}
+C {lab_pin.sym} 420 2100 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=CRB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 2130 0 0 {name=l128 sig_type=std_logic lab=ready_b}
+T {keeps ready_b on vdd through the supply ramp, until the bias is up} 740 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MRC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l129 sig_type=std_logic lab=compare}
+C {lab_pin.sym} 1180 2100 0 0 {name=l130 sig_type=std_logic lab=ready_b}
+C {lab_pin.sym} 1220 2130 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2100 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {holds the decision low until the bias is up} 1140 1990 0 0 0.2 0.2 {}
