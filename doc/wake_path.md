@@ -40,11 +40,13 @@ doc/notes/rx_bias.md records both, with the trade between mismatch and settling 
 
 ## Rectifier
 
-The rectifier is a biased voltage doubler of two nfet_01v8_lvt at 4/1 um with a replica branch beside it. A diode-connected PMOS at the `bias` port takes the 4 nA from rx_bias, and a three-times mirror feeds node vb. The replica branch runs from vb through M4 and M5 into the sink reference M6, whose gate is ref, and a sink M9 on the node between M4 and M5 takes two thirds of the current. The signal branch copies it device for device: M1 is a follower from vdd with its gate on vb and its source on the pump node, M8 sinks two thirds of its current, and the peak diode M2 runs into hold, which M3 sinks. At rest each device of the signal branch carries the current of its replica, so hold sits on ref. A 10 um square MIM couples the pump node to rf_in, and about 0.9 of the pin's swing reaches it.
+The rectifier is a biased voltage doubler of two nfet_01v8_lvt at 4/1 um with a replica branch beside it. A diode-connected PMOS at the `bias` port takes the 4 nA from rx_bias, and a six-times mirror feeds node vb. The replica branch runs from vb through M4 and M5 into the sink reference M6, whose gate is ref, and a sink M9 on the node between M4 and M5 takes two thirds of the current. The signal branch copies it device for device: M1 is a diode from vb into the pump node, M8 sinks two thirds of its current, and the peak diode M2 runs into hold, which M3 sinks. At rest each device of the signal branch carries the current of its replica at the same drain, gate and source voltages, so hold sits on ref (0.004 mV off at tt, wake bench). A 10 um square MIM couples the pump node to rf_in, and about 0.9 of the pin's swing reaches it. A 5 um square MIM (CH) from hold to vss keeps the level shifter's gate-to-well coupling and the wavelets' feedthrough off hold.
 
 Under a burst the time average of each exponential diode current rises. The sinks fix the average, so the pump node rises by n·UT·ln of that average and hold by twice as much. The rise does not depend on the threshold, and the bias sets only how fast it builds.
 
 Two things set the sizes. The pump node and hold are two slow poles, each about C·n·UT/I. The pump node carries the big coupling capacitor, so M1 draws three times the hold current (through M8) and the pump node settles three times faster. The diode size trades rise against match. Larger diodes match better, but their capacitance divides the swing between pump and hold and between pump and vb, and the rise falls faster than the sigma does (see the rectifier's design notes). At 4/1 um each diode has about 2.2 mV of threshold sigma (a run of single devices over 20 samples at tt). The sinks are standard nfet_01v8 at 4/8 um (0.6 mV), because a sink's mismatch moves hold by twice its threshold error.
+
+**Start-up.** The four sinks put about 190 um2 of gate on ref, which the replica's nanoamperes would take tens of microseconds to charge. A start node, carried up with vdd by a 3 um square MIM, turns on a follower (MSF) from vdd into ref and a clear device (MSC) from hold to ref. MSN, an NMOS on ref, pulls start down against MSP, a quarter of the port current, once ref is within about 55 mV of its operating level, and then both devices are off. While start is high, hold is tied to ref, so the level shifter sees a balanced input through the ramp. The bias mirrors are 1 um long, so the port charges little gate after the ramp (about 7 um2 in the rectifier against 32 um2 in the first cut).
 
 wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the diodes never run hard forward and a new burst can wake the receiver straight after DISCHARGE. The wake bench gives a hold within 0.02 mV of ref at the end of DISCHARGE at every corner.
 
@@ -53,6 +55,8 @@ wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the
 The level shifter is of the input/output-monitoring kind. Its level converter is a pair of pfet_01v8_lvt at 10/2 um in subthreshold, MA on hold and MB on ref, with a mirror load of standard NMOS whose output side MLB is twice its input side MLA. The decision node (compare) flips where the pair's currents are 1 to 2, that is when hold is n·UT·ln 2 above ref, close to 29 mV at every corner (wake bench). The tail MT mirrors three times the 8 nA that rx_bias sinks from the `bias` port. A second stage (MN2 with a mirrored PMOS load) turns the decision into a rail-to-rail node, and a Schmitt trigger and two inverters drive wake.
 
 The current generator adds up to about 64 nA to the tail, and only while the decision is high and wake is still low. MG1 is a wide LVT NMOS whose gate is the decision node itself, so the boost starts while compare is still a few hundred millivolts below any logic threshold. The tail then grows, the imbalance grows with it and compare runs away to the tail voltage. MG2 is gated by the inverted output and turns the generator off once wake is high. At rest in either state the generator draws only leakage.
+
+A bias detector holds the decision low until the cell's own bias is up. MRP1 copies a quarter of the port current into the diode MRD, and MRN, four times MRD, pulls ready_b down against MRP2, another quarter. A 3 um square MIM carries ready_b up with vdd, and while it is high MRC holds compare at vss. Without it compare floated to about 0.5 V during the ramp while the tail was still off, and wake rose at about 1.1 V of vdd. The tail, generator and second-stage mirrors on `bias` are 1 um long (2 um for MP2) for the same start-up reason as in the rectifier.
 
 While wake_clr is high an NMOS holds compare at vss and a PMOS holds the second stage's output at vdd, so wake falls within about 5 ns (wake bench, wake_fall_ns, at every corner).
 
@@ -79,30 +83,33 @@ The trip must sit above the settled hold of a 100 mV burst (H100) and below the 
 
 | Corner | Bench | Samples | H100 (mV) | H250 (mV) | T (mV) | Sigma of T less resting hold (mV) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | false_wake | 20 | 10.3 mean, 14.4 max | | 29.6 mean | 5.0 | 10.0 (T - H100) |
-| ss_cold | false_wake | 20 | 8.0 mean, 12.1 max | | 31.4 mean | 5.3 | 13.8 (T - H100) |
-| tt | wake | nominal | | 61.1 | 29.3 | | 31.9 (H250 - T) |
-| ss_cold | wake | nominal | | 69.4 | 31.3 | | 38.1 (H250 - T) |
-| ff_hot | wake | nominal | | 50.9 | 29.3 | | 21.6 (H250 - T) |
-| ff_hot | wake | 20 | | 50.0 mean, 39.8 min | 29.2 mean | 4.8 | 9.6 (H250 - T, missed) |
+| tt | wake | nominal | | 57.8 | 29.3 | | 28.5 (H250 - T) |
+| tt | wake | 20 | | 57.5 mean, 43.1 min | 29.5 mean | 6.7 | 10.3 (H250 - T, sample 18) |
+| ff_hot | false_wake | 14 of 20 | 5.0 mean, 15.8 max | | 28.6 mean | 5.7 | 16.0 (T - H100, sample 10) |
 
-A 100 mV burst lifts hold only about 5 mV above its resting level at tt, so T - H100 is set almost entirely by mismatch. About 3.5 mV of the sigma comes from the rectifier (resting hold) and 3.8 mV from the level shifter (trip).
+The ff_hot row covers samples 1 to 14; the run of the other six was stopped unfinished. The other corners and benches have not been rerun on this cut. With the clamp diode's drain on vb, the resting hold of the nominal run is 0.004 mV above ref at tt, against 5.9 mV in the first cut, and at ff_hot the mean resting hold over the 14 samples is 0.3 mV. The sigma at tt grew from 5.0 mV to 6.7 mV, and we have not yet found which device adds it.
+
+A 100 mV burst lifts hold only about 5 mV above its resting level, so T - H100 is set almost entirely by mismatch. H250 - T is the tight side now, because removing the resting offset lowered every hold by the same amount.
 
 ## Timing and current
 
-| Figure | tt | ss_cold | ss_cold, half bias | ff_hot | Bench |
-|---|---|---|---|---|---|
-| wake time, first burst (us) | 1.24 | 1.26 | 1.98 | 1.28 | wake |
-| wake time, burst started in DISCHARGE (us) | 1.82 | 1.75 | 2.38 | 2.05 | wake |
-| decision delay at T ± 4 sigma (us) | 0.99 | 1.11 | 1.78 | | wake_trip |
-| wake fall after wake_clr (ns) | 5.5 | 3.2 | 3.2 | 5.1 | wake |
-| rectifier current (nA) | 27.9 | 27.9 | 14.0 | 27.9 | wake |
-| level shifter current (nA) | 32.0 | 32.2 | 16.1 | 32.3 | wake |
+| Figure | tt | Bench |
+|---|---|---|
+| wake time, first burst (us) | 2.03 | wake, nominal |
+| wake time, burst started in DISCHARGE (us) | 2.72 | wake, nominal |
+| hold at T + 20 mV (us after the burst starts) | 1.15 nominal, 3.05 worst of 20 | wake |
+| wake fall after wake_clr (ns) | 5.5 nominal, 24.6 worst of 20 | wake |
+| rectifier current (nA) | 28.4 | wake, nominal |
+| level shifter current (nA) | 34.7 | wake, nominal |
+| wake edges during a 10 us ramp | 0 (0 at ss_cold, 1 at ff_hot) | power_up |
+| wake time after the ramp (us) | 1.92 (none within 8 us at ss_cold and ff_hot) | power_up |
 
-The benches drive the `bias` ports with bench current sinks at 4 nA and 8 nA until rx_bias is in the tree, so the currents above do not yet follow the corner. Half bias is the lowest current that rx_bias may give.
+The hold capacitor slows the hold's pole, so the first-burst wake time at tt rose from 1.24 us to 2.03 us. The level shifter's current includes the bias detector (about 4 nA).
 
 ## Open problems
 
-The sigma of the trip less the resting hold, 5 mV at tt, is about the window's half-width divided by four, so the worst of 20 samples sits at the 10 mV margin. A second doubler stage would add rise faster than it adds offset, but at 1.62 V it needs the headroom of two more diode drops, and it is not designed yet. The power_up bench does not pass yet. The input pair's wells sit on vdd, so a 10 us supply ramp couples hold up to about 1.4 V, and the bias mirrors' 4 um long gates take the nanoampere bias far longer than the ramp to charge (vb at 0.08 V 2 us after the ramp, power_up at tt with bench sinks ramped with the supply). A trial with the wells on the tail and 1 um mirrors kept hold near 0.1 V and started vb by 12 us, but hold still overtook ref and wake rose during the ramp, and the margin above the trip at tt fell by 6 mV, so that change is not taken.
-
-Over 20 samples at ff_hot one sample misses the 10 mV margin above the trip by 0.4 mV (wake bench), and the wake time there reaches 3.04 us for the burst that starts in DISCHARGE.
+- H250 - T at tt is only just met (10.3 mV in sample 18 of 20), and the first cut's ff_hot run already missed it, so ff_hot is expected to miss it with this cut as well. The rise must grow against sigma. A second doubler stage does not fit at ss_cold: vb sits at 1.32 V at 1.62 V with the two present diodes (operating point with a 4 nA port current), and two more LVT diodes with body effect need about 0.9 V.
+- power_up is met at tt only. At ss_cold no wake comes during the ramp, but hold has risen only 9.6 mV by 8 us after the burst, so no wake follows (power_up_wake missed). At ff_hot wake rises once during the ramp and again misses the wake after the burst (7.93 us, read at the end of the run). Both corners are where rx_bias is still 14 to 22% off its current 20 us after the ramp, and the start-up of this cut has not yet been traced there.
+- wake, false_wake and wake_trip have not been rerun at ss_cold, nor wake and wake_trip at ff_hot.
+- The level shifter draws 34.7 nA and the rectifier 28.4 nA at tt, against budgets of 25 nA and 10 nA.
+- wake_trip and wake take sigma as 5 mV for the 4 sigma overdrive, while the wake samples at tt give 6.7 mV. The worst sample at tt also needs 3.05 us to reach T + 20 mV, beyond the 3 us that the wake_trip row assumes.
