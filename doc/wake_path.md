@@ -109,7 +109,7 @@ The hold capacitor slows the hold's pole, so the first-burst wake time at tt ros
 ## Open problems
 
 - H250 - T at tt is only just met (10.3 mV in sample 18 of 20), and the first cut's ff_hot run already missed it, so ff_hot is expected to miss it with this cut as well. The rise must grow against sigma. A second doubler stage does not fit at ss_cold: vb sits at 1.32 V at 1.62 V with the two present diodes (operating point with a 4 nA port current), and two more LVT diodes with body effect need about 0.9 V.
-- power_up is met at tt only. At ss_cold no wake comes during the ramp, but hold has risen only 9.6 mV by 8 us after the burst, so no wake follows (power_up_wake missed). At ff_hot wake rises once during the ramp and again misses the wake after the burst (7.93 us, read at the end of the run). Both corners are where rx_bias is still 14 to 22% off its current 20 us after the ramp, and the start-up of this cut has not yet been traced there.
+- power_up is met at tt only. At ss_cold no wake comes during the ramp, but hold has risen only 9.6 mV by 8 us after the burst, so no wake follows (power_up_wake missed). At ff_hot wake rises once during the ramp and again misses the wake after the burst (7.93 us, read at the end of the run). Both corners are where rx_bias is still 14 to 22% off its current 20 us after the ramp, and they are still open. A trace at ff_hot shows the cause there: the follower brings ref up during the ramp while vb is still near 0.06 V, so start falls at about 10 us, and vb then rises and overshoots (1.19 V against 1.12 V at its operating point), which lifts hold 57 mV above ref. Release should also wait for vb. Moving MSN's gate to the replica node was tried and locks up (ref held at 0.86 V with vb at 0.3 V), so that is not the way.
 - wake, false_wake and wake_trip have not been rerun at ss_cold, nor wake and wake_trip at ff_hot.
 - The level shifter draws 34.7 nA and the rectifier 28.4 nA at tt, against budgets of 25 nA and 10 nA.
 - wake_trip and wake take sigma as 5 mV for the 4 sigma overdrive, while the wake samples at tt give 6.7 mV. The worst sample at tt also needs 3.05 us to reach T + 20 mV, beyond the 3 us that the wake_trip row assumes.
