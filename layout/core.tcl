@@ -219,6 +219,19 @@ proc jumper {net x regions} {
     rect metal3 [expr {$x - 0.25}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.25}] [tcl::mathfunc::max {*}$ys]
 }
 
+# source or drain stripe up or down to a track on metal3, dropping from the stripe's centre
+proc sd_jump {name side region net} {
+    global dev track
+    set x [stripe_x $name $side]
+    set y [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]
+    set y_track $track($region,$net)
+    via1 $x $y
+    via2 $x $y
+    via2 $x $y_track
+    rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $y_track
+    touch $region $net $x
+}
+
 proc rails {x0 x1} {
     global rail
     rect metal1 $x0 [expr {$rail(bottom) - 0.3}] $x1 [expr {$rail(bottom) + 0.3}]
@@ -456,13 +469,16 @@ gds write $out_dir/rx_amp_stage.gds
 
 # rx_amp_stage1
 
-# The skew capacitor M8 stands next to the inverter's pfet M1, in its own well and with the
-# same orientation. The transmission gate is placed as in rx_amp_stage.
+# The gate net lives on the middle track alone. The drains on it (M5, M3, M4) reach it on metal3
+# from their own stripes, so gate runs beside neither out nor skew, which would add a Miller
+# capacitance and enlarge the skew. The skew capacitor M8 stands next to the inverter's pfet M1,
+# in its own well and with the same orientation. The transmission gate is placed as in
+# rx_amp_stage.
 clear_cell
 load rx_amp_stage1
 
-tracks bottom -0.6 -0.7 {out gate skew}
-set rail(bottom) -2.8
+tracks bottom -0.6 -0.7 {out skew}
+set rail(bottom) -2.1
 set cursor 0
 mos DN1 nfet_01v8 0.42 0.15 next 0
 mos M2 nfet_01v8_lvt 2.6 0.15 next 0
@@ -471,9 +487,15 @@ mos M7 nfet_01v8 0.42 1 next 0
 mos M3 nfet_01v8 0.84 0.15 next 0
 mos DN2 nfet_01v8 0.42 0.15 next 0
 set nfet_end $cursor
+
+# pre_b steps at release, so it keeps a wider space from gate than the static off does
 set middle [expr {[row_top {DN1 M2 M5 M7 M3 DN2}] + 0.6}]
-tracks middle $middle 0.7 {pre off gate pre_b}
-set row_p [expr {$middle + 0.7 * 3 + 0.6}]
+tracks middle $middle 0.7 {pre off gate}
+tracks middle_b [expr {$middle + 0.7 * 2 + 1.2}] 0.7 {pre_b}
+set track(middle,pre_b) $track(middle_b,pre_b)
+set track(middle,pre_b,span) {}
+array unset track middle_b,*
+set row_p [expr {$track(middle,pre_b) + 0.6}]
 set cursor 0
 mos DP1 pfet_01v8 0.42 0.35 next $row_p
 mos M8 pfet_01v8 1.6 1 next $row_p
@@ -482,8 +504,8 @@ mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
 mos M6 pfet_01v8 0.42 0.5 next $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
 set top [expr {[row_top {DP1 M8 M1 M4 M6 DP2}] + 0.6}]
-tracks top $top 0.7 {out gate skew}
-set rail(top) [expr {$top + 0.7 * 3}]
+tracks top $top 0.7 {out skew}
+set rail(top) [expr {$top + 0.7 * 2}]
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -496,13 +518,13 @@ ring M8 top skew
 sd M2 left bottom out
 sd_rail M2 right
 gate M2 gate
-sd M5 left bottom gate
+sd_jump M5 left middle gate
 sd_rail M5 right
 gate M5 off
 sd M7 left bottom skew
 sd_rail M7 right
 gate M7 pre_b
-sd M3 left bottom gate
+sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
 sd M8 left top skew
@@ -511,7 +533,7 @@ gate M8 gate
 sd_rail M1 left
 sd M1 right top out
 gate M1 gate
-sd M4 left top gate
+sd_jump M4 left middle gate
 sd M4 right top out
 gate M4 pre_b
 sd_rail M6 left
@@ -520,9 +542,8 @@ gate M6 pre_b
 
 set x [expr {max($cursor, $nfet_end) + 0.5}]
 jumper out $x {bottom top}
-jumper gate [expr {$x + 0.8}] {bottom middle top}
-jumper skew [expr {$x + 1.6}] {bottom top}
-set right [expr {$x + 2.1}]
+jumper skew [expr {$x + 0.8}] {bottom top}
+set right [expr {$x + 1.3}]
 
 set left [coupling 16]
 rails $left $right
