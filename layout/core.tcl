@@ -434,8 +434,8 @@ foreach name {M1 M2 M3 M4 M5} {
     ring $name
 }
 
-sd M2 left bottom out
-sd_rail M2 right
+sd_rail M2 left
+sd M2 right bottom out
 gate M2 gate
 sd M5 left bottom gate
 sd_rail M5 right
@@ -469,11 +469,28 @@ gds write $out_dir/rx_amp_stage.gds
 
 # rx_amp_stage1
 
-# The gate net lives on the middle track alone. The drains on it (M5, M3, M4) reach it on metal3
-# from their own stripes, so gate runs beside neither out nor skew, which would add a Miller
-# capacitance and enlarge the skew. The skew capacitor M8 stands next to the inverter's pfet M1,
-# in its own well and with the same orientation. The transmission gate is placed as in
-# rx_amp_stage.
+# Move a placed device sideways, keeping its recorded geometry in step.
+proc shift {name dx} {
+    global dev
+    select cell $name
+    lassign [box values] x0 y0
+    move to [on_grid [expr {$x0 + $dx}]] [on_grid $y0]
+    select clear
+    foreach key {x left right} {
+        set dev($name,$key) [expr {$dev($name,$key) + $dx}]
+    }
+    foreach key {pad ring} {
+        lassign $dev($name,$key) x0 y0 x1 y1
+        set dev($name,$key) [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+    }
+}
+
+# Gate stays on the middle track. The drains on it (M5, M3, M4) reach that track on metal3
+# from their own stripes, so gate runs beside neither out nor skew: 6 fF from gate to out in
+# the first layout acted as a Miller capacitance and cost the rising wavelet at ss_cold.
+# Out is kept short for stage 1's output pole. M2 and M1 have their out stripes at one x on
+# their right, beyond the end of the gate track, and a metal3 jumper there joins them. The
+# skew capacitor M8 stands next to M1, in its own well and with the same orientation.
 clear_cell
 load rx_amp_stage1
 
@@ -481,15 +498,15 @@ tracks bottom -0.6 -0.7 {out skew}
 set rail(bottom) -2.1
 set cursor 0
 mos DN1 nfet_01v8 0.42 0.15 next 0
-mos M2 nfet_01v8_lvt 2.6 0.15 next 0
 mos M5 nfet_01v8 0.42 0.5 next 0
-mos M7 nfet_01v8 0.42 1 next 0
 mos M3 nfet_01v8 0.84 0.15 next 0
+mos M2 nfet_01v8_lvt 2.6 0.15 next 0
+mos M7 nfet_01v8 0.42 1 next 0
 mos DN2 nfet_01v8 0.42 0.15 next 0
 set nfet_end $cursor
 
 # pre_b steps at release, so it keeps a wider space from gate than the static off does
-set middle [expr {[row_top {DN1 M2 M5 M7 M3 DN2}] + 0.6}]
+set middle [expr {[row_top {DN1 M5 M3 M2 M7 DN2}] + 0.6}]
 tracks middle $middle 0.7 {pre off gate}
 tracks middle_b [expr {$middle + 0.7 * 2 + 1.2}] 0.7 {pre_b}
 set track(middle,pre_b) $track(middle_b,pre_b)
@@ -498,12 +515,36 @@ array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
 set cursor 0
 mos DP1 pfet_01v8 0.42 0.35 next $row_p
+mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
 mos M8 pfet_01v8 1.6 1 next $row_p
 mos M1 pfet_01v8_lvt 8 0.35 next $row_p
-mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
 mos M6 pfet_01v8 0.42 0.5 next $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
-set top [expr {[row_top {DP1 M8 M1 M4 M6 DP2}] + 0.6}]
+
+# line up the out stripes of M1 and M2 by moving whichever row is behind
+set dx [expr {$dev(M2,right) - $dev(M1,right)}]
+if {$dx > 0} {
+    foreach name {M1 M6 DP2} {
+        shift $name $dx
+    }
+    set cursor [expr {$cursor + $dx}]
+} else {
+    foreach name {M2 M7 DN2} {
+        shift $name [expr {-$dx}]
+    }
+    set nfet_end [expr {$nfet_end - $dx}]
+}
+
+# M7 goes under M6, so their pre_b contacts share one x and cross no gate wiring
+set dx [expr {$dev(M6,x) - $dev(M7,x)}]
+if {$dx > 0} {
+    foreach name {M7 DN2} {
+        shift $name $dx
+    }
+    set nfet_end [expr {$nfet_end + $dx}]
+}
+
+set top [expr {[row_top {DP1 M4 M8 M1 M6 DP2}] + 0.6}]
 tracks top $top 0.7 {out skew}
 set rail(top) [expr {$top + 0.7 * 2}]
 
@@ -515,42 +556,42 @@ foreach name {M1 M2 M3 M4 M5 M6 M7} {
 }
 ring M8 top skew
 
-sd M2 left bottom out
-sd_rail M2 right
-gate M2 gate
 sd_jump M5 left middle gate
 sd_rail M5 right
 gate M5 off
-sd M7 left bottom skew
-sd_rail M7 right
-gate M7 pre_b
 sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
-sd M8 left top skew
-sd M8 right top skew
-gate M8 gate
-sd_rail M1 left
-sd M1 right top out
-gate M1 gate
+sd_rail M2 left
+sd M2 right bottom out
+gate M2 gate
+sd M7 left bottom skew
+sd_rail M7 right
+gate M7 pre_b
 sd_jump M4 left middle gate
 sd M4 right top out
 gate M4 pre_b
+sd_rail M1 left
+sd M1 right top out
+gate M1 gate
+sd M8 left top skew
+sd M8 right top skew
+gate M8 gate
 sd_rail M6 left
 sd M6 right top skew
 gate M6 pre_b
 
+jumper out [expr {$dev(M2,right) + 0.6}] {bottom top}
 set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper out $x {bottom top}
-jumper skew [expr {$x + 0.8}] {bottom top}
-set right [expr {$x + 1.3}]
+jumper skew $x {bottom top}
+set right [expr {$x + 0.5}]
 
 set left [coupling 16]
 rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $x
+pin_track out top out $dev(M1,right)
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
