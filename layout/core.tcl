@@ -516,7 +516,7 @@ set row_p [expr {$track(middle,pre_b) + 0.6}]
 set cursor 0
 mos DP1 pfet_01v8 0.42 0.35 next $row_p
 mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
-mos M8 pfet_01v8 1.6 1 next $row_p
+mos M8 pfet_01v8 1.65 1 next $row_p
 mos M1 pfet_01v8_lvt 8 0.35 next $row_p
 mos M6 pfet_01v8 0.42 0.5 next $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
