@@ -6,7 +6,7 @@ The core turns a wavelet at rx_in into a det pulse. Three capacitively coupled i
 
 Stage 1 is an LVT inverter (PMOS 8/0.35 um, NMOS 2.6/0.15 um) behind a 16 um square MIM coupling capacitor, which passes about 0.9 of rx_in to the gate. The NMOS is short so that its intrinsic gain is close to the PMOS's. The stage current then stays flat when the gate leaves its trip at release, and vdda1 does not step (see doc/notes/release-current-step.md).
 
-The skew is a PMOS capacitor (1.6/1 um, in its own well) between the gate and a node that a slow inverter pulls from vdda1 to ground when pre_b rises. The node falls only after the transmission gate has opened, so the charge it takes off the gate (about 13 fC) stays there and moves the gate 18 to 28 mV below the trip. Because the offset is a charge over a capacitance it does not follow the inverter's overdrive. It does follow vdda1 and the PMOS threshold, which is why it grows from ss_cold to ff_hot. A negative skew leaves stage 1's output high, stage 2's low and stage 3's high, which is the same polarity as in sleep, so the detector input rests low in both states.
+The skew is a PMOS capacitor (1.65/1 um, in its own well) between the gate and a node that a slow inverter pulls from vdda1 to ground when pre_b rises. The node falls only after the transmission gate has opened, so the charge it takes off the gate (about 13 fC) stays there and moves the gate 18 to 27 mV below the trip (skew bench, extracted layout, ss_cold to ff_hot). Because the offset is a charge over a capacitance it does not follow the inverter's overdrive. It does follow vdda1 and the PMOS threshold, which is why it grows from ss_cold to ff_hot. A negative skew leaves stage 1's output high, stage 2's low and stage 3's high, which is the same polarity as in sleep, so the detector input rests low in both states.
 
 ## Stages 2 and 3, buffers and detector
 
@@ -70,16 +70,18 @@ The three leaf cells are drawn by `layout/core.tcl` in Magic with the kit's tran
 |---|---|---|---|---|---|
 | rx_envelope | dummy, M1 rectifier, M2 reset, M4 shaping, M6 output, dummy | dummy, M3 pull-up, M5 output, dummy | 2.5 um hold MIM on the left | 498.0 | 33.9 |
 | rx_amp_stage | dummy, M2 inverter, M5 off, M3 switch, dummy | dummy, M1 inverter, M4 switch, dummy | 5 um coupling MIM on the left | 494.0 | 32.8 |
-| rx_amp_stage1 | dummy, M2 inverter, M5 off, M7 skew driver, M3 switch, dummy | dummy, M8 skew capacitor, M1 inverter, M4 switch, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1633.0 | 89.5 |
+| rx_amp_stage1 | dummy, M5 off, M3 switch, M2 inverter, M7 skew driver, dummy | dummy, M4 switch, M8 skew capacitor, M1 inverter, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1593.4 | 77.3 |
 
 Area and wiring capacitance are the figures CELL.area_um2 and CELL.wiring_fF of the runs below.
 
 The matching follows what the precharge cannot cancel:
 
 - The transmission gate's nfet M3 and pfet M4 are placed at the same x, one in each row and mirrored about the channel, with the gate net on the left stripe and out on the right stripe of both. Their wiring is therefore alike, so their charge injection at release cancels as in the schematic. They sit one above the other rather than in one row, which keeps each row to one well type.
-- In stage 1 the skew capacitor M8 stands next to the inverter's pfet M1 with the same orientation (gate contact at the bottom). Its guard ring is its own well tap and is tied to skew, as the schematic's body connection asks.
+- In stage 1 the skew capacitor M8 stands next to the inverter's pfet M1 with the same orientation (gate contact at the bottom), so its gate contact sits on the gate track right beside M1's. Its guard ring is its own well tap and is tied to skew, as the schematic's body connection asks.
 - Each coupling MIM has its top plate (metal4) on the gate track and its bottom plate (metal3) on in, where a metal3 tab carries the in pin. The hold MIM of the detector has its top plate on hold and its bottom plate strapped to vss.
 - A dummy transistor ends each row on both sides. Its gate, source, drain and ring are all on that row's rail, and LVS drops it as a shorted device.
+
+Stage 1's gate is kept on the middle track alone. The drains on it (M5, M3 and M4) reach that track on short metal3 jumpers that rise from their own source and drain stripes, so gate runs beside neither out nor skew. The out stripes of M2 and M1 are lined up at one x on the right of the two devices, past the end of the gate track, and a metal3 jumper there joins the out tracks above and below the rows, while the skew jumper stands alone at the right edge. Magic extracts 0.80 fF from gate to out, 0.63 fF from gate to skew and 9.2 fF of wiring on out. The first layout ran gate between out and skew on every track and had 6.2 fF and 5.0 fF there (see the design note "Stage 1 gate coupled to out and skew in the first layout").
 
 The hold node of the detector is kept short and away from in, because every femtofarad on it divides the charge of one pulse (see the design note "Envelope hold node coupled to its input in the first layout").
 
@@ -87,7 +89,7 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 
 | Row | Cell | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
-| loop_ringing | rx_amp_stage1 | 0.0001 | 0.0054 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
+| loop_ringing | rx_amp_stage1 | 0.0006 | 0.0034 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
 | loop_ringing | rx_amp_stage | 0.025 | 0.034 | 0.009 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
 | detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
 
