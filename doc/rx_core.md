@@ -103,7 +103,7 @@ On the extracted core, with all three cells simulated from their layout, stage 1
 | smallest wavelet that fires det within 10 ns, rising / falling (mV) | 67.3 / 47.3 | 99.6 / 69.9 | 63.3 / 44.7 | 70 max | wavelet |
 | det delay after a 100 mV wavelet, rising / falling (ns) | 1.2 / 2.0 | 9.1 / 2.8 | 1.0 / 1.7 | 10 max | wavelet |
 
-The rising wavelet at ss_cold is still over its budget. Most of the loss is now in the middle stages, whose layout still runs the gate track beside out and extracts 4.5 fF from gate to out against a 5 um coupling capacitor.
+The packet bench at ss_cold on this core decodes the 100 mV frame with no bit errors and its first bit at 191 ns, but with the ripple in the other phase it misses 6 wavelets (24 bit errors). The rising wavelet at ss_cold is still over its budget. Most of the loss is now in the middle stages, whose layout still runs the gate track beside out and extracts 4.5 fF from gate to out against a 5 um coupling capacitor.
 
 ## Benches
 
