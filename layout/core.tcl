@@ -406,8 +406,8 @@ gds write $out_dir/rx_envelope.gds
 clear_cell
 load rx_amp_stage
 
-tracks bottom -0.6 -0.7 {out gate}
-set rail(bottom) -2.1
+tracks bottom -0.6 -0.7 {out}
+set rail(bottom) -1.4
 set cursor 0
 mos DN1 nfet_01v8 0.42 0.25 next 0
 mos M2 nfet_01v8_lvt 1.2 0.25 next 0
@@ -424,8 +424,8 @@ mos M1 pfet_01v8_lvt 2.4 0.35 next $row_p
 mos M4 pfet_01v8 2 0.25 $dev(M3,x) $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
 set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
-tracks top $top 0.7 {out gate}
-set rail(top) [expr {$top + 0.7 * 2}]
+tracks top $top 0.7 {out}
+set rail(top) [expr {$top + 0.7 * 1}]
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -434,25 +434,24 @@ foreach name {M1 M2 M3 M4 M5} {
     ring $name
 }
 
-sd_rail M2 left
-sd M2 right bottom out
+sd M2 left bottom out
+sd_rail M2 right
 gate M2 gate
-sd M5 left bottom gate
+sd_jump M5 left middle gate
 sd_rail M5 right
 gate M5 off
-sd M3 left bottom gate
+sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
 sd_rail M1 left
 sd M1 right top out
 gate M1 gate
-sd M4 left top gate
+sd_jump M4 left middle gate
 sd M4 right top out
 gate M4 pre_b
 
 set x [expr {max($cursor, $nfet_end) + 0.5}]
 jumper out $x {bottom top}
-jumper gate [expr {$x + 0.8}] {bottom middle top}
 set right [expr {$x + 1.3}]
 
 set left [coupling 5]
