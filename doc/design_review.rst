@@ -213,7 +213,7 @@ The first cut was read as built: its netlists, benches and pending list, a clean
      - stage_loop in the stages' own configurations; precharge
    * - P4 the hold's time constant was understated (50 fF at 2 nA is 0.9 us) and the pump node adds a second slow pole
      - minor
-     - both nodes settle within 2 us at the lowest bias
+     - both nodes settle within 2 us at the lowest bias; not met by the third cut, whose hold under a 100 mV burst reaches 95% of its settled level about 5 us into the burst at tt (false_wake, nominal), although every wake time stays under 5 us
      - wake at ss_cold
    * - P5 the envelope row did not ask det to hold until it is captured
      - minor
@@ -238,15 +238,15 @@ The second cut of the wake path (rx_rectifier and rx_level_shifter on the ports 
      - Covering run
    * - V1 the trip less the settled hold of a 100 mV burst misses 10 mV at ff_hot (7.7 mV worst of 20 samples), because hold rests above ref by 2.8 mV at ss_cold and 9.7 mV at ff_hot: the follower's drain sits on vdd while its replica's sits on vb
      - serious
-     - the replica sees the follower's drain-source voltage
+     - the clamp is now a diode from vb like its replica, so both see the same voltages; hold rests within 0.01 mV of ref at every corner (wake bench)
      - false_wake over 20 samples at every corner (row wake_margin_100)
    * - V2 at ff_hot H250 - H100 is 37.1 mV against 8 sigma of 38.7 mV, and half or twice the bias moves the trip against one edge
      - serious
-     - more rise against sigma (V1's offset back, then more doubler signal)
+     - open: a second doubler does not fit the headroom at ss_cold, and the third cut's hold capacitor lowered the rise (doc/notes, wake window); the row stays pending
      - wake and false_wake over 20 samples at every corner (rows wake_margin_250 and wake_margin_100)
    * - V3 a 10 us or 1 ms supply ramp raises wake: hold has no capacitor of its own and follows the level shifter's well on vdd, and ref takes 23 us after the ramp to reach its operating point
      - serious
-     - hold capacitor to vss, wake held low until the bias is up, faster start of ref and vb
+     - hold MIM to vss, a start-up clamp that ties hold to ref during the ramp, a bias detector that holds the decision low until the level shifter's current is up, 1.8 V rx_bias that settles within 10 us; no wake during the ramp at any corner, but power_up_wake stays pending
      - power_up (rows power_up and power_up_wake); bias (start-up rows)
    * - V4 the standby bench still used the first cut's ports and could not run
      - serious
@@ -258,7 +258,7 @@ The second cut of the wake path (rx_rectifier and rx_level_shifter on the ports 
      - standby prints the current of each block
    * - V6 the decision benches take sigma as 5 mV, while ss_cold gives 5.2 to 5.3 mV
      - minor
-     - overdrive taken to cover every corner
+     - open: the benches still take 5 mV; the decision delay at 20 mV of overdrive is 1.05 to 1.16 us against 2 us (wake_trip)
      - wake_trip (row wake_trip_delay)
 
 Found sound: the headroom at ss_cold at half, nominal and twice the bias; the decision time at ss_cold and ff_hot at half bias (2.0 and 2.8 us in all); the current generator, which draws under 0.13 nA at rest and cannot latch on a creep below the trip; wake_clr (wake falls in 3 to 5 ns and hold is back on ref by the end of DISCHARGE); the settled H100 (slope under 0.01 mV/us). Not checked by the reviewer: rx_bias itself, mismatch at half and twice the bias, supply ripple coupling into hold, the extracted layout.
