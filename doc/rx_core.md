@@ -95,15 +95,16 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 
 With its wide switch the middle stage settles like a single pole at every corner, so its first swing is small (1.1 mV at tt, 9.2 mV at ss_cold, 0.7 mV at ff_hot) and there is hardly a second one. stage_loop drives the middle stage from a real shorted stage 1 with the step in series, because a shorted stage is not a resistor. Its output impedance is 520 ohm at DC at tt but 2 to 3 kohm between 100 MHz and 1 GHz, and near 10 kohm at ss_cold, where the loop rings. With the 1 kohm source that the bench used before, the same sizes give 0.12 at ss_cold on the schematic. The precharge bench on the extracted stages (run through a copy of the models configuration with layout keys for both stage cells) gives a phase margin of 67.6, 61.7 and 68.7 degrees at tt, ss_cold and ff_hot, and the worst stage is stage 3 at ss_cold with a ratio of 0.073. Settling there is 53.7, 38.4 and 58.2 ns. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
 
-On the extracted core, with all three cells simulated from their layout, stage 1 gives these figures:
+On the extracted core, with all three cells simulated from their layout and the middle stage's gate also moved onto its own track (1.17 fF from gate to out), stage 1 gives these figures (signoff sim of wavelet, skew and precharge at commit aad6cbe, nominal unless a sample count is given):
 
 | Figure | tt | ss_cold | ff_hot | Target | Run |
 |---|---|---|---|---|---|
-| static skew (mV) | 21.8 | 18.0 | 27.1 | 17 to 36 | skew |
-| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 67.3 / 47.3 | 99.6 / 69.9 | 63.3 / 44.7 | 70 max | wavelet |
-| det delay after a 100 mV wavelet, rising / falling (ns) | 1.2 / 2.0 | 9.1 / 2.8 | 1.0 / 1.7 | 10 max | wavelet |
+| static skew (mV) | 21.8 | 17.9 worst of 20 | 27.1 | 17 to 36 | skew |
+| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 59.6 / 42.5 | 81.1 / 58.1 | 57.7 / 41.0 | 70 max | wavelet |
+| det delay after a 100 mV wavelet, rising / falling (ns) | 1.2 / 1.9 | 3.6 / 2.7 | 0.9 / 1.6 | 10 max | wavelet |
+| phase margin from the stages' ringing (deg) | 67.1 | 61.1 | 68.4 | 60 min | precharge |
 
-The packet bench at ss_cold on this core decodes the 100 mV frame with no bit errors and its first bit at 191 ns, but with the ripple in the other phase it misses 6 wavelets (24 bit errors). The rising wavelet at ss_cold is still over its budget. Most of the loss is now in the middle stages, whose layout still runs the gate track beside out and extracts 4.5 fF from gate to out against a 5 um coupling capacitor.
+The packet bench at ss_cold on this core decodes the 100 mV frame with no bit errors and its first bit at 191 ns, with no ripple and with the ripple at both phases. The rising wavelet at ss_cold is still over its 70 mV budget, and the design note on stage 1's gate coupling says where the rest is lost.
 
 ## Benches
 

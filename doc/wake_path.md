@@ -77,37 +77,32 @@ We depart from the paper in four places:
 
 ## Window and mismatch
 
-The trip must sit above the settled hold of a 100 mV burst (H100) and below the hold that a 250 mV burst reaches by 4.6 us (H250), with at least 10 mV each side in every sample. Each false_wake and wake run finds its own sample's trip with a DC sweep after the transient, so trip and hold share one mismatch draw.
+The trip must sit above the settled hold of a 100 mV burst (H100) and below the hold that a 250 mV burst reaches by 4.6 us (H250), with at least 10 mV each side in every sample. Each false_wake and wake_window run finds its own sample's trip with a DC sweep after the transient, so trip and hold share one mismatch draw. The table comes from the sign-off run of commit 9b2d984, 20 samples at each corner (false_wake for H100 and sigma, wake_window for H250).
 
-| Corner | Bench | Samples | H100 (mV) | H250 (mV) | T (mV) | Sigma of T less resting hold (mV) | Worst margin (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | wake | nominal | | 57.8 | 29.3 | | 28.5 (H250 - T) |
-| tt | wake | 20 | | 57.5 mean, 43.1 min | 29.5 mean | 6.7 | 10.3 (H250 - T, sample 18) |
-| ff_hot | false_wake | 14 of 20 | 5.0 mean, 15.8 max | | 28.6 mean | 5.7 | 16.0 (T - H100, sample 10) |
+@WINDOW@
 
-The ff_hot row covers samples 1 to 14; the run of the other six was stopped unfinished. The other corners and benches have not been rerun on this cut. With the clamp diode's drain on vb, the resting hold of the nominal run is 0.004 mV above ref at tt, against 5.9 mV in the first cut, and at ff_hot the mean resting hold over the 14 samples is 0.3 mV. The sigma at tt grew from 5.0 mV to 6.7 mV, and we have not yet found which device adds it.
-
-A 100 mV burst lifts hold only about 5 mV above its resting level, so T - H100 is set almost entirely by mismatch. H250 - T is the tight side now, because removing the resting offset lowered every hold by the same amount.
+The clamp diode's drain on vb removed the first cut's resting offset, so hold rests within 0.01 mV of ref at every corner (wake, nominal). A 100 mV burst lifts hold only 5 to 7 mV, so T - H100 is set almost entirely by mismatch and holds with about 14 mV at every corner. H250 - T is the tight side: the hold capacitor and the clamp diode lowered the rise, and at ff_hot, where the rise is smallest, the window is narrower than the spread. The three cuts are compared in the design note on the wake window.
 
 ## Timing and current
 
-| Figure | tt | Bench |
-|---|---|---|
-| wake time, first burst (us) | 2.03 | wake, nominal |
-| wake time, burst started in DISCHARGE (us) | 2.72 | wake, nominal |
-| hold at T + 20 mV (us after the burst starts) | 1.15 nominal, 3.05 worst of 20 | wake |
-| wake fall after wake_clr (ns) | 5.5 nominal, 24.6 worst of 20 | wake |
-| rectifier current (nA) | 28.4 | wake, nominal |
-| level shifter current (nA) | 34.7 | wake, nominal |
-| wake edges during a 10 us ramp | 0 (0 at ss_cold, 1 at ff_hot) | power_up |
-| wake time after the ramp (us) | 1.92 (none within 8 us at ss_cold and ff_hot) | power_up |
+From the sign-off run of commit 9b2d984, nominal devices.
 
-The hold capacitor slows the hold's pole, so the first-burst wake time at tt rose from 1.24 us to 2.03 us. The level shifter's current includes the bias detector (about 4 nA).
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| wake time, first burst / burst started in DISCHARGE (us) | 1.96 / 2.71 | 1.83 / 2.45 | 2.71 / 3.73 | wake |
+| hold at T + 20 mV (us after the burst starts) | 1.05 | 0.95 | 1.95 | wake |
+| wake fall after wake_clr (ns) | 5.5 | 3.1 | 5.0 | wake |
+| rectifier current (nA) | 29.9 | 28.7 | 27.3 | wake |
+| level shifter current (nA) | 36.5 | 36.3 | 32.5 | wake |
+| wake edges during a 10 us ramp | 0 | 0 | 0 | power_up |
+| wake time after the ramp (us) | none within 8 | none within 8 | 4.05 | power_up |
+
+The whole receiver sleeps on 92.7 nA at tt (standby): bias reference 22.6, rectifier 29.9, level shifter 36.5, core 1.1 and logic 2.6 nA. The level shifter's current includes the bias detector (about 4 nA).
 
 ## Open problems
 
-- H250 - T at tt is only just met (10.3 mV in sample 18 of 20), and the first cut's ff_hot run already missed it, so ff_hot is expected to miss it with this cut as well. The rise must grow against sigma. A second doubler stage does not fit at ss_cold: vb sits at 1.32 V at 1.62 V with the two present diodes (operating point with a 4 nA port current), and two more LVT diodes with body effect need about 0.9 V.
-- power_up is met at tt only. At ss_cold no wake comes during the ramp, but hold has risen only 9.6 mV by 8 us after the burst, so no wake follows (power_up_wake missed). At ff_hot wake rises once during the ramp and again misses the wake after the burst (7.93 us, read at the end of the run). Both corners are where rx_bias is still 14 to 22% off its current 20 us after the ramp, and they are still open. A trace at ff_hot shows the cause there: the follower brings ref up during the ramp while vb is still near 0.06 V, so start falls at about 10 us, and vb then rises and overshoots (1.19 V against 1.12 V at its operating point), which lifts hold 57 mV above ref. Release should also wait for vb. Moving MSN's gate to the replica node was tried and locks up (ref held at 0.86 V with vb at 0.3 V), so that is not the way.
-- wake, false_wake and wake_trip have not been rerun at ss_cold, nor wake and wake_trip at ff_hot.
-- The level shifter draws 34.7 nA and the rectifier 28.4 nA at tt, against budgets of 25 nA and 10 nA.
-- wake_trip and wake take sigma as 5 mV for the 4 sigma overdrive, while the wake samples at tt give 6.7 mV. The worst sample at tt also needs 3.05 us to reach T + 20 mV, beyond the 3 us that the wake_trip row assumes.
+- H250 - T misses 10 mV at ff_hot in 8 of 20 samples (wake_margin_250). A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply, and two more LVT diodes with body effect need about 0.9 V. An offset-cancelled comparison is the likely way on.
+- After the supply ramp, ref sits above hold for longer than the 2 us before the burst, so power_up_wake is missed at tt and ss_cold (no wake within 8 us). During the ramp wake stays low at every corner.
+- Under a 100 mV burst the hold takes about 5 us to reach 95% of its settled level at tt (a trace of false_wake, nominal), against the plan's 2 us at the lowest bias. The false_wake run lasts 10 us of burst, so H100 is taken settled.
+- The level shifter draws 36.5 nA and the rectifier 29.9 nA at tt, against budgets of 25 nA and 10 nA. Standby is still under half its 200 nA limit.
+- wake_trip and wake take sigma as 5 mV for the 4 sigma overdrive, while the samples give up to 6.7 mV.
