@@ -41,8 +41,9 @@ xn1 vdd_n vss rx_n n1 pre_n preb_n off_n rx_amp_stage1
 xn2 vdd_n vss n1 n2 pre_n preb_n off_n rx_amp_stage
 
 * Gear integration, because with the trapezoidal rule two of the 20 seeds at tt stopped on a
-* time step too small as precharge started
-.options method=gear
+* time step too small as precharge started. With the drawn core one ff_hot seed still stopped
+* so as off fell; a 1 Tohm shunt on every node (under 2 pA each) lets it through.
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1
