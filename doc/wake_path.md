@@ -81,6 +81,8 @@ The trip must sit above the settled hold of a 100 mV burst (H100) and below the 
 
 @WINDOW@
 
+With nominal devices false_wake gives H100 of 6.1, 7.2 and 4.8 mV and T - H100 of 23.2, 23.6 and 24.0 mV at tt, ss_cold and ff_hot (signoff sim at commit 324f17e, no samples), with no wake at any corner.
+
 The clamp diode's drain on vb removed the first cut's resting offset, so hold rests within 0.01 mV of ref at every corner (wake, nominal). A 100 mV burst lifts hold only 5 to 7 mV, so T - H100 is set almost entirely by mismatch and holds with about 14 mV at every corner. H250 - T is the tight side: the hold capacitor and the clamp diode lowered the rise, and at ff_hot, where the rise is smallest, the window is narrower than the spread. The three cuts are compared in the design note on the wake window.
 
 ## Timing and current
