@@ -25,9 +25,9 @@ xbias vdd 0 bias_r bias_l rx_bias
 xrectifier vdd rx_in hold ref wake_clr bias_r 0 rx_rectifier
 xshifter vdd 0 hold ref wake_clr bias_l wake rx_level_shifter
 
-* trip finder, open during the transient
+* trip finder, open during the burst
 ehold hold_source 0 vol='v(ref) + v(sweep)'
-vsweep sweep 0 0
+vsweep sweep 0 pwl(0 0 1 0)
 rsource hold_source hold 1e15
 cwire_hold hold 0 5f
 cwire_ref ref 0 5f
@@ -66,20 +66,17 @@ let hold_slope = (hold_end - hold_9u)*1e3/2
 echo "hold_final_mv = $&hold_final_mv"
 echo "hold_slope_mv_per_us = $&hold_slope"
 
-* this sample's trip and resting hold
+* resting hold
 meas tran rest_level find rise at=0.95u
 let hold_rest_mv = rest_level*1e3
 echo "hold_rest_mv = $&hold_rest_mv"
-alter rsource = 1k
-dc vsweep -0.02 0.12 0.0005
-let trip_level = v(wake) - v(vdd)/2
-meas dc trip_at find v(sweep) when trip_level=0 rise=1
-let trip_mv = trip_at*1e3
-echo "trip_mv = $&trip_mv"
-setplot tran1
-let margin_100_mv = dc1.trip_mv - hold_final_mv
+
+* this sample's trip, burst off
+alter @vtx[pulse] = [ 0 0 1 1n 1n 1n 2 ]
+source $ROOT/benches/trip_ramp.ctl
+let margin_100_mv = tran2.trip_mv - hold_final_mv
 echo "margin_100_mv = $&margin_100_mv"
-let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
+let trip_over_rest_mv = tran2.trip_mv - hold_rest_mv
 echo "trip_over_rest_mv = $&trip_over_rest_mv"
 .endc
 .end

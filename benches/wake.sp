@@ -26,9 +26,9 @@ xrectifier vdd_rectifier rx_in hold ref wake_clr bias_r 0 rx_rectifier
 vshifter vdd vdd_shifter 0
 xshifter vdd_shifter 0 hold ref wake_clr bias_l wake rx_level_shifter
 
-* trip finder, open during the transient
+* trip finder, open during the burst
 ehold hold_source 0 vol='v(ref) + v(sweep)'
-vsweep sweep 0 0
+vsweep sweep 0 pwl(0 0 1 0)
 rsource hold_source hold 1e15
 cwire_hold hold 0 5f
 cwire_ref ref 0 5f
@@ -81,24 +81,22 @@ meas tran rewake_at when rewake_level=0 rise=1 from=6.55u
 let rewake_delay = (rewake_at - 6.3e-6) * 1e6
 echo "wake_time_us = $&rewake_delay"
 
-* this sample's trip and resting hold
+* resting hold
 meas tran rest_level find rise at=0.95u
 let hold_rest_mv = rest_level * 1e3
 echo "hold_rest_mv = $&hold_rest_mv"
-alter rsource = 1k
-dc vsweep -0.02 0.12 0.0005
-let trip_level = v(wake) - v(vdd)/2
-meas dc trip_at find v(sweep) when trip_level=0 rise=1
-let trip_mv = trip_at * 1e3
-echo "trip_mv = $&trip_mv"
-setplot tran1
-let margin_250_mv = hold_rise_mv - dc1.trip_mv
+
+* this sample's trip, burst off
+alter @vtx[pulse] = [ 0 0 1 1n 1n 1n 2 ]
+alter @vtx_second[pulse] = [ 0 0 1 1n 1n 1n 2 ]
+source $ROOT/benches/trip_ramp.ctl
+let margin_250_mv = hold_rise_mv - tran2.trip_mv
 echo "margin_250_mv = $&margin_250_mv"
-let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
+let trip_over_rest_mv = tran2.trip_mv - hold_rest_mv
 echo "trip_over_rest_mv = $&trip_over_rest_mv"
 
 * time for hold to reach 4 sigma (5 mV each) above this sample's trip
-let overdrive = dc1.trip_at + 20e-3
+let overdrive = tran2.trip_at + 20e-3
 let lift = v(hold) - v(ref)
 meas tran overdrive_at when lift=$&overdrive rise=1 from=1u
 let hold_at_overdrive_us = (overdrive_at - 1e-6)*1e6

@@ -1,4 +1,4 @@
-* Level shifter trip: hold swept up from the rectifier's own ref, then stepped across the trip
+* Level shifter trip: hold ramped up from the rectifier's own ref, then stepped across the trip
 
 .param
 
@@ -10,7 +10,7 @@ xbias vdd 0 bias_r bias_l rx_bias
 xrectifier vdd 0 hold_rectifier ref 0 bias_r 0 rx_rectifier
 
 * hold = ref + sweep + step, through a source resistance
-vsweep sweep 0 0
+vsweep sweep 0 pwl(0 -10m 2u -10m 22u 10m 2.822m 80m)
 vstep step 0 pulse(0 0 2u 1n 1n 10u 20u)
 ehold hold_source 0 vol='v(ref) + v(sweep) + v(step)'
 rsource hold_source hold 1meg
@@ -21,15 +21,19 @@ chold hold 0 100f
 .control
 set num_threads=1
 save v(sweep) v(ref) v(hold) v(wake) v(vdd) i(vshifter)
-dc vsweep -0.05 0.15 0.0005
+
+* Trip: hold ramped up slowly from below ref. A DC sweep cannot find it, because ngspice in
+* HSPICE mode solves every DC point afresh and loses the level shifter's state. At
+* 0.025 mV/us the ramp reads about 0.6 mV above the static trip.
+tran 10n 2.822m 0 500n
 let wake_level = v(wake) - v(vdd)/2
-meas dc trip_at find v(sweep) when wake_level=0 rise=1
+meas tran trip_at find v(sweep) when wake_level=0 rise=1
 let trip_mv = trip_at*1e3
 echo "trip_mv = $&trip_mv"
-meas dc ref_level find v(ref) at=0
+meas tran ref_level find v(ref) at=2u
 let ref_mv = ref_level*1e3
 echo "ref_mv = $&ref_mv"
-meas dc shifter_current find i(vshifter) at=0
+meas tran shifter_current avg i(vshifter) from=1u to=2u
 let shifter_na = shifter_current*1e9
 echo "i_shifter_dc_na = $&shifter_na"
 
@@ -38,7 +42,7 @@ echo "i_shifter_dc_na = $&shifter_na"
 let sigma = 5e-3
 let start = trip_at - 4*sigma
 let step_size = 8*sigma
-alter vsweep dc = $&start
+alter @vsweep[pwl] = [ 0 $&start 1 $&start ]
 alter @vstep[pulse] = [ 0 $&step_size 2u 1n 1n 10u 20u ]
 tran 2n 8u
 let wake_level = v(wake) - v(vdd)/2 + 10*(time gt 7.99e-6)

@@ -21,9 +21,9 @@ xbias vdd 0 bias_r bias_l rx_bias
 xrectifier vdd rx_in hold ref wake_clr bias_r 0 rx_rectifier
 xshifter vdd 0 hold ref wake_clr bias_l wake rx_level_shifter
 
-* trip finder, open during the transient
+* trip finder, open during the burst
 ehold hold_source 0 vol='v(ref) + v(sweep)'
-vsweep sweep 0 0
+vsweep sweep 0 pwl(0 0 1 0)
 rsource hold_source hold 1e15
 cwire_hold hold 0 5f
 cwire_ref ref 0 5f
@@ -49,17 +49,12 @@ let hold_rise_mv = rise_46 * 1e3
 echo "hold_rest_mv = $&hold_rest_mv"
 echo "hold_rise_mv = $&hold_rise_mv"
 
-* this sample's trip, with the same devices
-alter rsource = 1k
-dc vsweep -0.02 0.12 0.0005
-let trip_level = v(wake) - v(vdd)/2
-meas dc trip_at find v(sweep) when trip_level=0 rise=1
-let trip_mv = trip_at * 1e3
-echo "trip_mv = $&trip_mv"
-setplot tran1
-let margin_250_mv = hold_rise_mv - dc1.trip_mv
+* this sample's trip, burst off
+alter @vtx[pulse] = [ 0 0 1 1n 1n 1n 2 ]
+source $ROOT/benches/trip_ramp.ctl
+let margin_250_mv = hold_rise_mv - tran2.trip_mv
 echo "margin_250_mv = $&margin_250_mv"
-let trip_over_rest_mv = dc1.trip_mv - hold_rest_mv
+let trip_over_rest_mv = tran2.trip_mv - hold_rest_mv
 echo "trip_over_rest_mv = $&trip_over_rest_mv"
 .endc
 .end
