@@ -12,7 +12,7 @@ VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(patsubst %,build/layout/%.gds,rx_envelope rx_amp_stage rx_amp_stage1)
 
-.PHONY: all netlists logic layout picture packet crossings test signoff clean
+.PHONY: all netlists logic layout picture packet crossings curves plots window test signoff clean
 
 all: netlists logic layout
 
@@ -59,6 +59,26 @@ CROSSING_BENCHES := bias wake_trip wake precharge wavelet envelope_pulse clock_g
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# datasheet curves, outside CI; doc/curves/ records each table with its commit
+CURVES := build/curves
+CURVE_CORNERS := tt,ss_cold,ff_hot
+JOBS ?= 8
+curves: all
+	signoff sim curves/curves.toml standby --corner $(CURVE_CORNERS) --at temp=0,25,50,70 --samples 0 -j $(JOBS) --out $(CURVES)/standby
+	tclsh doc/collect_runs.tcl $(CURVES)/standby/spec/standby i_standby_na i_core_na i_bias_na i_rectifier_na i_shifter_na > doc/curves/standby.csv
+	signoff sim curves/curves.toml wake --corner $(CURVE_CORNERS) --at amplitude=0.15,0.2,0.25,0.3,0.4,0.5 --samples 0 -j $(JOBS) --out $(CURVES)/wake
+	tclsh doc/collect_runs.tcl $(CURVES)/wake/spec/wake wake_time_us hold_rise_mv trip_mv > doc/curves/wake_time.csv
+	signoff sim curves/curves.toml frame --corner $(CURVE_CORNERS) --at adata=0.03,0.04,0.05,0.06,0.08,0.1 --samples 0 -j $(JOBS) --out $(CURVES)/frame
+	tclsh doc/collect_runs.tcl $(CURVES)/frame/spec/frame bit_errors first_bit_ns wake_us > doc/curves/bit_errors.csv
+
+# the wake window of the last sign-off run, 20 samples a corner
+window:
+	tclsh doc/collect_runs.tcl build/signoff/beawick/spec/false_wake hold_final_mv trip_mv hold_rest_mv > doc/curves/window_100.csv
+	tclsh doc/collect_runs.tcl build/signoff/beawick/spec/wake_window hold_rise_mv trip_mv hold_rest_mv > doc/curves/window_250.csv
+
+plots:
+	python3 doc/plot_curves.py doc/curves doc
 
 test: all
 	tclsh tests/all.tcl

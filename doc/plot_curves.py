@@ -1,0 +1,120 @@
+"""Datasheet curves from the CSV files that doc/collect_runs.tcl wrote into doc/curves/.
+
+Usage: python3 doc/plot_curves.py doc/curves doc
+"""
+
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+LABELS = {"tt": "tt, 1.8 V", "ss_cold": "ss, 1.62 V", "ff_hot": "ff, 1.98 V"}
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+def read(folder, name):
+    """Rows of one CSV, with the run name split into corner and swept value."""
+    path = os.path.join(folder, name)
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        sys.exit(f"{path}: no rows")
+    for row in rows:
+        match = re.match(r"(tt|ss_cold|ff_hot)(?:_([a-z]+)_([-0-9.e]+))?", row["run"])
+        if not match:
+            sys.exit(f"{path}: run name {row['run']} names no corner")
+        row["corner"] = match.group(1)
+        row["swept"] = float(match.group(3)) if match.group(3) else None
+    return rows
+
+
+def series(rows, corner, figure):
+    points = sorted(
+        (row["swept"], float(row[figure]))
+        for row in rows
+        if row["corner"] == corner and row[figure] not in ("", None)
+    )
+    return [x for x, _ in points], [y for _, y in points]
+
+
+def figure_axes(title, xlabel, ylabel):
+    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def save(figure, axes, target):
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plot.close(figure)
+
+
+def standby(source, target):
+    rows = read(source, "standby.csv")
+    figure, axes = figure_axes("Standby current", "temperature (C)", "current (nA)")
+    for corner in CORNERS:
+        x, y = series(rows, corner, "i_standby_na")
+        axes.plot(x, y, "o-", color=COLOURS[corner], label=LABELS[corner])
+    axes.axhline(200, color="black", linestyle="--", linewidth=1, label="limit at 1.8 V")
+    save(figure, axes, os.path.join(target, "standby_current.png"))
+
+
+def wake_time(source, target):
+    rows = read(source, "wake_time.csv")
+    figure, axes = figure_axes("Wake time", "burst amplitude at the pin (mV)", "wake time (us)")
+    for corner in CORNERS:
+        x, y = series(rows, corner, "wake_time_us")
+        axes.plot([1e3 * value for value in x], y, "o-", color=COLOURS[corner], label=LABELS[corner])
+    axes.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
+    save(figure, axes, os.path.join(target, "wake_time.png"))
+
+
+def bit_errors(source, target):
+    rows = read(source, "bit_errors.csv")
+    figure, axes = figure_axes("Bit errors in a 32-bit frame", "wavelet amplitude at the pin (mV)", "bit errors")
+    for corner in CORNERS:
+        x, y = series(rows, corner, "bit_errors")
+        if x:
+            axes.plot([1e3 * value for value in x], y, "o-", color=COLOURS[corner], label=LABELS[corner])
+    save(figure, axes, os.path.join(target, "bit_errors.png"))
+
+
+def wake_window(source, target):
+    settled = read(source, "window_100.csv")
+    rising = read(source, "window_250.csv")
+    figure, axes = figure_axes("Wake window, 20 samples a corner", "", "hold - ref (mV)")
+    for index, corner in enumerate(CORNERS):
+        trips = [float(row["trip_mv"]) for row in settled if row["corner"] == corner]
+        hold_100 = [float(row["hold_final_mv"]) for row in settled if row["corner"] == corner]
+        hold_250 = [float(row["hold_rise_mv"]) for row in rising if row["corner"] == corner]
+        for offset, values, marker, colour, label in (
+            (-0.2, hold_100, "v", "tab:green", "H100, settled"),
+            (0.0, trips, "o", "black", "trip"),
+            (0.2, hold_250, "^", "tab:red", "H250 at 4.6 us"),
+        ):
+            axes.plot([index + offset] * len(values), values, marker, color=colour,
+                      markersize=3, alpha=0.7, label=label if index == 0 else None)
+    axes.set_xticks(range(len(CORNERS)))
+    axes.set_xticklabels([LABELS[corner] for corner in CORNERS])
+    save(figure, axes, os.path.join(target, "wake_window.png"))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 doc/plot_curves.py CSV_FOLDER PNG_FOLDER")
+    source, target = sys.argv[1:]
+    standby(source, target)
+    wake_time(source, target)
+    bit_errors(source, target)
+    wake_window(source, target)
