@@ -70,24 +70,17 @@ def standby(source, target):
     save(figure, axes, os.path.join(target, "standby_current.png"))
 
 
-def wake_time(source, target):
-    rows = read(source, "wake_time.csv")
-    figure, axes = figure_axes("Wake time", "burst amplitude at the pin (mV)", "wake time (us)")
+def against_amplitude(source, target, name, figure_name, title, ylabel, limit=None):
+    """One figure against the amplitude at the pin, a line for each corner."""
+    rows = read(source, f"{name}.csv")
+    figure, axes = figure_axes(title, "amplitude at the pin (mV)", ylabel)
     for corner in CORNERS:
-        x, y = series(rows, corner, "wake_time_us")
-        axes.plot([1e3 * value for value in x], y, "o-", color=COLOURS[corner], label=LABELS[corner])
-    axes.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
-    save(figure, axes, os.path.join(target, "wake_time.png"))
-
-
-def bit_errors(source, target):
-    rows = read(source, "bit_errors.csv")
-    figure, axes = figure_axes("Bit errors in a 32-bit frame", "wavelet amplitude at the pin (mV)", "bit errors")
-    for corner in CORNERS:
-        x, y = series(rows, corner, "bit_errors")
+        x, y = series(rows, corner, figure_name)
         if x:
             axes.plot([1e3 * value for value in x], y, "o-", color=COLOURS[corner], label=LABELS[corner])
-    save(figure, axes, os.path.join(target, "bit_errors.png"))
+    if limit is not None:
+        axes.axhline(limit, color="black", linestyle="--", linewidth=1, label="limit")
+    save(figure, axes, os.path.join(target, f"{name}.png"))
 
 
 def wake_window(source, target):
@@ -115,6 +108,6 @@ if __name__ == "__main__":
         sys.exit("usage: python3 doc/plot_curves.py CSV_FOLDER PNG_FOLDER")
     source, target = sys.argv[1:]
     standby(source, target)
-    wake_time(source, target)
-    bit_errors(source, target)
+    against_amplitude(source, target, "wake_time", "wake_time_us", "Wake time against burst amplitude", "wake time (us)", 5)
+    against_amplitude(source, target, "bit_errors", "bit_errors", "Bit errors in a 32-bit frame", "bit errors")
     wake_window(source, target)
