@@ -60,16 +60,18 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# datasheet curves, outside CI; doc/curves/ records each table with its commit
+# datasheet curves, outside CI; doc/curves/ records each table with its commit. A sweep point
+# that misses a row still belongs on the curve, so signoff's verdict is ignored here and the
+# collector fails instead on any run that printed no figure.
 CURVES := build/curves
 CURVE_CORNERS := tt,ss_cold,ff_hot
 JOBS ?= 8
 curves: all
-	signoff sim curves/curves.toml standby --corner $(CURVE_CORNERS) --at temp=0,25,50,70 --samples 0 -j $(JOBS) --out $(CURVES)/standby
+	-signoff sim curves/curves.toml standby --corner $(CURVE_CORNERS) --at temp=0,25,50,70 --samples 0 -j $(JOBS) --out $(CURVES)/standby
 	tclsh doc/collect_runs.tcl $(CURVES)/standby/spec/standby i_standby_na i_core_na i_bias_na i_rectifier_na i_shifter_na > doc/curves/standby.csv
-	signoff sim curves/curves.toml wake --corner $(CURVE_CORNERS) --at amplitude=0.15,0.2,0.25,0.3,0.4,0.5 --samples 0 -j $(JOBS) --out $(CURVES)/wake
+	-signoff sim curves/curves.toml wake --corner $(CURVE_CORNERS) --at amplitude=0.15,0.2,0.25,0.3,0.4,0.5 --samples 0 -j $(JOBS) --out $(CURVES)/wake
 	tclsh doc/collect_runs.tcl $(CURVES)/wake/spec/wake wake_time_us hold_rise_mv trip_mv > doc/curves/wake_time.csv
-	signoff sim curves/curves.toml frame --corner $(CURVE_CORNERS) --at adata=0.03,0.04,0.05,0.06,0.08,0.1 --samples 0 -j $(JOBS) --out $(CURVES)/frame
+	-signoff sim curves/curves.toml frame --corner $(CURVE_CORNERS) --at adata=0.03,0.04,0.05,0.06,0.08,0.1 --samples 0 -j $(JOBS) --out $(CURVES)/frame
 	tclsh doc/collect_runs.tcl $(CURVES)/frame/spec/frame bit_errors first_bit_ns wake_us > doc/curves/bit_errors.csv
 
 # the wake window of the last sign-off run, 20 samples a corner
