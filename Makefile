@@ -12,7 +12,7 @@ VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(patsubst %,build/layout/%.gds,rx_envelope rx_amp_stage rx_amp_stage1)
 
-.PHONY: all netlists logic layout picture packet crossings test signoff clean
+.PHONY: all netlists logic layout picture packet crossings sequencer-flow test signoff clean
 
 all: netlists logic layout
 
@@ -46,6 +46,10 @@ doc/layout.png: doc/plot_layout.py $(LAYOUT)
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through OpenROAD-flow-scripts, into build/flow
+sequencer-flow:
+	tclsh flow/sequencer.tcl
 
 # every variant of the packet rows at one corner, then the bits of the plain run
 packet: all
