@@ -1,40 +1,11 @@
 #!/usr/bin/env tclsh
 # Receive sequencer through OpenROAD-flow-scripts on sky130hd, then slack per corner and power
 
-package require json
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
 
 proc fail {message} {
   puts stderr "sequencer flow: $message"
   exit 1
-}
-
-proc read_text {path} {
-  if {![file exists $path]} {
-    fail "missing $path"
-  }
-  set channel [open $path]
-  set text [read $channel]
-  close $channel
-  return $text
-}
-
-# A metric that the flow did not write stops the run rather than reading as zero.
-proc metric {metrics key} {
-  if {![dict exists $metrics $key]} {
-    fail "the flow's metrics have no $key"
-  }
-  set value [dict get $metrics $key]
-  if {![string is double -strict $value]} {
-    fail "$key is not a number ($value)"
-  }
-  return $value
-}
-
-proc figure {log name} {
-  if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-    fail "the timing run printed no $name"
-  }
-  return $value
 }
 
 # setup
@@ -67,8 +38,8 @@ file mkdir $work
 set start [clock milliseconds]
 set make [list make -f [file join $env(FLOW_HOME) Makefile] \
   DESIGN_CONFIG=[file join $root flow config.mk] BEAWICK_ROOT=$root WORK_HOME=$work \
-  NUM_CORES=1 OPENROAD_EXE=[auto_execok openroad] YOSYS_EXE=[auto_execok yosys] finish]
-if {[catch {exec {*}$make > [file join $work flow.log] 2>@1}]} {
+  NUM_CORES=1 OPENROAD_EXE=[auto_execok openroad] YOSYS_EXE=[auto_execok yosys]]
+if {[catch {exec {*}$make finish > [file join $work flow.log] 2>@1}]} {
   fail "the flow stopped (see build/flow/flow.log)"
 }
 set flow_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -78,14 +49,30 @@ foreach result {6_final.odb 6_final.gds 1_2_yosys.v} {
   }
 }
 
+# DRC of the GDS
+# The platform's KLayout deck asks for four threads, so it runs from a copy in the
+# work folder that asks for one.
+set deck [read_text [file join $env(FLOW_HOME) platforms sky130hd drc sky130hd.lydrc]]
+if {[regsub -line {^threads\(\d+\)$} $deck {threads(1)} deck] != 1} {
+  fail "the platform's DRC deck has no threads line to set"
+}
+set deck_path [file join $work sky130hd.lydrc]
+set channel [open $deck_path w]
+puts -nonewline $channel $deck
+close $channel
+if {[catch {exec {*}$make KLAYOUT_DRC_FILE=$deck_path drc > [file join $work drc.log] 2>@1}]} {
+  fail "KLayout's DRC stopped (see build/flow/drc.log)"
+}
+set gds_drc_errors [drc_item_count [file join $work reports sky130hd rx_sequencer base 6_drc.lyrdb]]
+
 # routing and cells
-set route [json::json2dict [read_text [file join $logs 5_2_route.json]]]
+set route [read_metrics [file join $logs 5_2_route.json]]
 set drc_errors [metric $route detailedroute__route__drc_errors]
 set antenna_nets [metric $route detailedroute__antenna__violating__nets]
 set antenna_pins [metric $route detailedroute__antenna__violating__pins]
-set route_violations [expr {int($drc_errors + $antenna_nets + $antenna_pins)}]
+set route_violations [expr {int($drc_errors + $antenna_nets + $antenna_pins) + $gds_drc_errors}]
 
-set report [json::json2dict [read_text [file join $logs 6_report.json]]]
+set report [read_metrics [file join $logs 6_report.json]]
 set instances [metric $report finish__design__instance__count__stdcell]
 set taps [metric $report finish__design__instance__count__class:tap_cell]
 set cells [expr {int($instances - $taps)}]
@@ -124,6 +111,9 @@ foreach {corner liberty extraction} $corners {
 
 # figures
 puts "route_violations = $route_violations"
+puts "router_drc_errors = [expr {int($drc_errors)}]"
+puts "antenna_violations = [expr {int($antenna_nets + $antenna_pins)}]"
+puts "gds_drc_errors = $gds_drc_errors"
 puts "setup_slack_slow_ns = $setup(slow)"
 puts "hold_slack_slow_ns = $hold(slow)"
 puts "setup_slack_fast_ns = $setup(fast)"
@@ -137,4 +127,6 @@ puts "flow_seconds = [format %.0f $flow_seconds]"
 puts "note: sequencer_power_uw and sequencer_current_ua are the flow's estimate from OpenSTA\
   at tt_025C_1v80 and 1.8 V with the clock running at 50 MHz and det pulsing every other slot,\
   not a simulation of the routed cells"
+puts "note: route_violations adds the detailed router's DRC errors, its antenna violations\
+  and KLayout's DRC errors on the GDS"
 puts "note: sequencer_cells counts the routed logic cells without taps and fill"

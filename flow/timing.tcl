@@ -38,6 +38,13 @@ set_power_activity -input_ports [get_ports {rst_n wake_latch}] -activity 0
 set_power_activity -input_ports [get_ports det] -activity 0.4 -duty 0.1
 report_power
 
-puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
-puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
+# OpenSTA gives a huge slack when no path is timed
+foreach {name min_max} {setup_slack_ns -max hold_slack_ns -min} {
+  set slack [sta::worst_slack $min_max]
+  if {![string is double -strict $slack] || abs($slack) > 1e3} {
+    puts stderr "timing.tcl: no timed path for $name ($slack)"
+    exit 1
+  }
+  puts "$name = [format %.4f $slack]"
+}
 puts "power_w = [format %.6g [lindex [sta::design_power [sta::cmd_scene]] 3]]"

@@ -27,6 +27,7 @@ test channel-missing-deck {a missing deck fails} -body {
 } -returnCodes error -match glob -result *
 
 source [file join [configure -testdir] decode.tcl]
+source [file join [configure -testdir] flow_reports.tcl]
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
