@@ -1,5 +1,6 @@
 # One corner of the routed sequencer: parasitics, slack and power
 
+# inputs from flow/sequencer.tcl
 foreach name {TIMING_ODB TIMING_LIB TIMING_RULES TIMING_SDC TIMING_SPEF} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts stderr "timing.tcl: $name is not set"
@@ -31,6 +32,7 @@ if {$setup_issues ne ""} {
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+
 # switching activity of a frame
 # rst_n and the wake latch hold still while a frame runs, and det gives one pulse every
 # other 50 ns slot (0.4 transitions a cycle), about what an NRZ pattern gives.
