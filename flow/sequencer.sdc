@@ -28,5 +28,7 @@ set_output_delay -max 4.0 -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 
 # on-chip variation
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
