@@ -54,7 +54,7 @@ Each session first runs `check_setup`, and any unconstrained endpoint, missing c
 
 ## Results
 
-These figures come from `signoff sim signoff/beawick.toml sequencer_flow --corner tt --samples 0 -j 1 --out build/sequencer_flow` at commit 23fa332. The bench took 89 s on one core, of which the flow itself took 79 s.
+These figures come from `signoff sim signoff/beawick.toml sequencer_flow --corner tt --samples 0 -j 1 --out build/sequencer_flow` at commit bf25b14. The flow itself took 86 s on one core, and the whole bench about a minute and a half.
 
 | Figure | Value |
 |---|---|
