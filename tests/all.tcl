@@ -28,6 +28,10 @@ test channel-missing-deck {a missing deck fails} -body {
 
 source [file join [configure -testdir] decode.tcl]
 
+test model {behavioural model and short-packet check} -body {
+  exec python3 [file join [configure -testdir] model_test.py] 2>@1
+} -match glob -result *
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 cleanupTests
