@@ -18,7 +18,7 @@ Beawick is a near-field wake-up and data receiver for a sealed power-management 
                                                     off, det_rst    +---------------+
 ```
 
-The bias reference, rectifier and level shifter are always on. wake starts the 50 MHz sequencer, which precharges the three inverter stages so that each biases itself at its own trip, then lets the envelope detector report each wavelet for up to 5 us, and returns the core to sleep. The design of each part is in `doc/wake_path.md`, `doc/rx_core.md` and `doc/rx_logic.md`, the review of the plan and of each cut in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+The bias reference, rectifier and level shifter are always on. wake starts the 50 MHz sequencer, which precharges the three inverter stages so that each biases itself at its own trip, then lets the envelope detector report each wavelet for up to 5 us, and returns the core to sleep. The design of each part is in `doc/wake_path.md`, `doc/rx_core.md` and `doc/rx_logic.md`, the behavioural model in `doc/model.md`, the review of the plan and of each cut in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
 
 ## Results
 
