@@ -70,14 +70,22 @@ def standby(source, target):
     save(figure, axes, os.path.join(target, "standby_current.png"))
 
 
-def against_amplitude(source, target, name, figure_name, title, ylabel, limit=None):
-    """One figure against the amplitude at the pin, a line for each corner."""
+def against_amplitude(source, target, name, figure_name, title, ylabel, limit=None, ceiling=None):
+    """One figure against the amplitude at the pin, a line for each corner.
+
+    Points above the ceiling are drawn as crosses: the wake bench reads a wake that never
+    came 100 ns after the 5 us burst ends.
+    """
     rows = read(source, f"{name}.csv")
     figure, axes = figure_axes(title, "amplitude at the pin (mV)", ylabel)
     for corner in CORNERS:
         x, y = series(rows, corner, figure_name)
-        if x:
-            axes.plot([1e3 * value for value in x], y, "o-", color=COLOURS[corner], label=LABELS[corner])
+        shown = [(1e3 * a, b) for a, b in zip(x, y) if ceiling is None or b <= ceiling]
+        missed = [(1e3 * a, b) for a, b in zip(x, y) if ceiling is not None and b > ceiling]
+        if shown:
+            axes.plot(*zip(*shown), "o-", color=COLOURS[corner], label=LABELS[corner])
+        if missed:
+            axes.plot(*zip(*missed), "x", color=COLOURS[corner], markersize=8)
     if limit is not None:
         axes.axhline(limit, color="black", linestyle="--", linewidth=1, label="limit")
     save(figure, axes, os.path.join(target, f"{name}.png"))
@@ -108,6 +116,6 @@ if __name__ == "__main__":
         sys.exit("usage: python3 doc/plot_curves.py CSV_FOLDER PNG_FOLDER")
     source, target = sys.argv[1:]
     standby(source, target)
-    against_amplitude(source, target, "wake_time", "wake_time_us", "Wake time against burst amplitude", "wake time (us)", 5)
+    against_amplitude(source, target, "wake_time", "wake_time_us", "Wake time against burst amplitude", "wake time (us), x: no wake", 5, ceiling=5.05)
     against_amplitude(source, target, "bit_errors", "bit_errors", "Bit errors in a 32-bit frame", "bit errors")
     wake_window(source, target)
