@@ -108,6 +108,22 @@ module rx_sequencer_tb;
     check(off && !wake_clr && !busy && !wake_latch, $sformatf("not asleep within %0.0f ns", limit));
   endtask
 
+  // one wavelet at each phase of the clock, 0.5 ns apart across one period
+  task automatic sweep_phases(input int frame);
+    int edges_at_start;
+    @(posedge gclk);
+    #(0.25);
+    edges_at_start = edges;
+    for (int i = 0; i < 40; i++) begin
+      wavelet();
+      #(2 * PERIOD + 1.0);
+      check(rx_data == ((i + 1) % 2), $sformatf("rx_data wrong after the wavelet at phase %0.2f ns of frame %0d", 0.25 + 0.5 * i, frame));
+      check(edges - edges_at_start == i + 1, $sformatf("wavelet at phase %0.2f ns of frame %0d did not give one rx_edge", 0.25 + 0.5 * i, frame));
+      check(!det_hold, $sformatf("det not cleared after the wavelet at phase %0.2f ns of frame %0d", 0.25 + 0.5 * i, frame));
+      #(PERIOD + 0.5 - 1.0);
+    end
+  endtask
+
   realtime wake_time, frame_end;
 
   initial begin
@@ -207,6 +223,12 @@ module rx_sequencer_tb;
     @(posedge wake_clr);
     det_stuck = 1'b0;
     wait_asleep(16 * PERIOD + 200);
+
+    // frame 7: det at every phase of the clock
+    #(300.0 + 2.6) wake = 1'b1;
+    wait_armed();
+    sweep_phases(7);
+    wait_asleep(130 * PERIOD + 16 * PERIOD + 200);
 
     $display("failures = %0d", failures);
     $finish;
