@@ -12,7 +12,7 @@ VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(patsubst %,build/layout/%.gds,rx_envelope rx_amp_stage rx_amp_stage1)
 
-.PHONY: all netlists logic layout picture packet crossings test signoff clean
+.PHONY: all netlists logic synth layout picture packet crossings test signoff clean
 
 all: netlists logic layout
 
@@ -46,6 +46,15 @@ doc/layout.png: doc/plot_layout.py $(LAYOUT)
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# plain yosys mapping onto the kit's cells, to see which cell holds each register;
+# the place and route flow makes its own netlist
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+synth: build/synth/rx_sequencer.v
+
+build/synth/rx_sequencer.v: rtl/rx_sequencer.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/synth/yosys.log -p 'read_slang $<; synth -top rx_sequencer -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); write_verilog -noattr $@'
 
 # every variant of the packet rows at one corner, then the bits of the plain run
 packet: all

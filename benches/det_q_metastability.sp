@@ -57,7 +57,7 @@ save vdd gclk det det_d det_q det_rst
 * det well ahead of the edge: nominal clock-to-Q
 alterparam coarse = -2.5n
 reset
-tran 2p 8.5n
+tran 2p 9.5n
 let half = v(vdd)[0] / 2
 meas tran t_clock when v(gclk)=half rise=1
 meas tran t_q when v(det_q)=half rise=1
@@ -78,6 +78,7 @@ let delay = vector(steps)*0
 let captured = vector(steps)*0
 let rst_peak = vector(steps)*0
 let det_low = vector(steps)*0
+let resolved = vector(steps)*0
 let step = -2
 while step lt steps
   if step eq -2
@@ -96,7 +97,7 @@ while step lt steps
   alterparam fine = $&fine
   alterparam finest = $&finest
   reset
-  tran 2p 8.5n
+  tran 2p 9.5n
 
   * crossings from the vectors, so that a late or missing edge gives a figure
   let after = time gt 4.3n
@@ -106,12 +107,14 @@ while step lt steps
   let t_q = vecmax(q_low*time)
   let q_end = v(det_q)[length(time) - 1]
   let tcq = t_q - t_clock
+  let settled = t_q lt 9.2n
   let peak = vecmax(v(det_rst)*after)
   let low = v(det)[length(time) - 1]
   set q_end = "$&q_end"
   set tcq = "$&tcq"
   set peak = "$&peak"
   set low = "$&low"
+  set settled = "$&settled"
   setplot const
 
   if step lt 0
@@ -125,6 +128,7 @@ while step lt steps
     let delay[step] = $tcq
     let rst_peak[step] = $peak
     let det_low[step] = $low
+    let resolved[step] = $settled
     if $q_end gt $half
       let captured[step] = 1
       let lo = x
@@ -136,9 +140,10 @@ while step lt steps
 end
 
 * clock-to-Q against the distance from the balance point, captured side
+* A run whose det_q has not settled 0.3 ns before the end stays out of the fit.
 let balance = (lo + hi)/2
 let distance = abs(balance - shift)
-let fit = captured*(distance lt 1e-12)*(distance gt 1e-21)
+let fit = captured*resolved*(distance lt 1e-12)*(distance gt 1e-21)
 let points = mean(fit)*steps
 let logd = ln(distance + 1e-30)
 let sw = points
@@ -179,6 +184,7 @@ let settle_ns = settle*1e9
 let miss_det_rst_peak_mv = miss_peak*1e3
 let miss_det_low_mv = miss_det_low*1e3
 let bracketed = bracket_early*bracket_late
+print distance delay captured resolved
 echo "bracketed = $&bracketed"
 echo "fit_points = $&points"
 
