@@ -57,7 +57,7 @@ save vdd gclk det det_d det_q det_rst
 * det well ahead of the edge: nominal clock-to-Q
 alterparam coarse = -2.5n
 reset
-tran 2p 9.5n
+tran 2p 15n
 let half = v(vdd)[0] / 2
 meas tran t_clock when v(gclk)=half rise=1
 meas tran t_q when v(det_q)=half rise=1
@@ -97,7 +97,7 @@ while step lt steps
   alterparam fine = $&fine
   alterparam finest = $&finest
   reset
-  tran 2p 9.5n
+  tran 2p 15n
 
   * crossings from the vectors, so that a late or missing edge gives a figure
   let after = time gt 4.3n
@@ -107,7 +107,7 @@ while step lt steps
   let t_q = vecmax(q_low*time)
   let q_end = v(det_q)[length(time) - 1]
   let tcq = t_q - t_clock
-  let settled = t_q lt 9.2n
+  let settled = t_q lt 14.7n
   let peak = vecmax(v(det_rst)*after)
   let low = v(det)[length(time) - 1]
   set q_end = "$&q_end"
