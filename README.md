@@ -33,7 +33,7 @@ The three drawn cells are also judged alone in their own configurations of kind 
 
 ## Area
 
-The receiver's area is estimated at about 0.033 mm2. The three drawn cells take 2,998 um2 by their layout's bounding boxes (rx_amp_stage1 1,593 um2, rx_amp_stage 453 um2 twice, rx_envelope 498 um2, from signoff's area figures). The two supply-filter capacitors take 25,364 um2 as MIM plates of 130 and 92 um square over MOS capacitors of the same footprint. The cells not drawn yet (rx_bias, rx_rectifier, rx_level_shifter) are counted as four times the gate area of their transistors plus their MIM plates, about 1,900 um2, and the filter resistors and buffers as about 100 um2. The sequencer's routed block is 64 um square (4,096 um2, 55% of it cells) in the OpenROAD flow.
+The receiver's area is estimated at about 0.034 mm2. The three drawn cells take 2,998 um2 by their layout's bounding boxes (rx_amp_stage1 1,593 um2, rx_amp_stage 453 um2 twice, rx_envelope 498 um2, from signoff's area figures). The two supply-filter capacitors take 25,364 um2 as MIM plates of 130 and 92 um square over MOS capacitors of the same footprint. The cells not drawn yet (rx_bias, rx_rectifier, rx_level_shifter) are counted as four times the gate area of their transistors plus their MIM plates, about 1,900 um2, and the filter resistors and buffers as about 100 um2. The sequencer's routed block is 64 um square (4,096 um2, 55% of it cells) in the OpenROAD flow.
 
 ## Ports
 

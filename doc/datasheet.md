@@ -64,4 +64,4 @@ The curves come from the recorded runs in `doc/curves/`, whose first line names 
 
 ## Area
 
-The receiver's area is estimated at about 0.031 mm2. The three drawn cells take 2,998 um2 by their bounding boxes, and the two supply-filter capacitors 25,364 um2 as MIM plates over MOS capacitors of the same footprint. The cells not drawn yet are counted as four times the gate area of their transistors plus their MIM plates (about 1,900 um2), and the filter resistors and buffers as about 100 um2.
+The receiver's area is estimated at about 0.034 mm2. The three drawn cells take 2,998 um2 by their bounding boxes, and the two supply-filter capacitors 25,364 um2 as MIM plates over MOS capacitors of the same footprint. The sequencer's routed block is 64 um square (4,096 um2) in the OpenROAD flow. The cells not drawn yet are counted as four times the gate area of their transistors plus their MIM plates (about 1,900 um2), and the filter resistors and buffers as about 100 um2.
