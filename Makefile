@@ -12,7 +12,7 @@ VVP := $(patsubst rtl/%.sv,build/rtl/%.vvp,$(wildcard rtl/*.sv))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(patsubst %,build/layout/%.gds,rx_envelope rx_amp_stage rx_amp_stage1)
 
-.PHONY: all netlists logic layout picture packet crossings sequencer-flow curves plots window test signoff clean
+.PHONY: all netlists logic layout picture packet crossings sequencer-flow curves sweeps plots window test signoff clean
 
 all: netlists logic layout
 
@@ -77,6 +77,15 @@ curves: all
 	tclsh doc/collect_runs.tcl $(CURVES)/wake/spec/wake wake_time_us hold_rise_mv trip_mv > doc/curves/wake_time.csv
 	-signoff sim curves/curves.toml frame --corner $(CURVE_CORNERS) --at adata=0.03,0.04,0.05,0.06,0.08,0.1 --samples 0 -j $(JOBS) --out $(CURVES)/frame
 	tclsh doc/collect_runs.tcl $(CURVES)/frame/spec/frame bit_errors first_bit_ns wake_us > doc/curves/bit_errors.csv
+
+# model sweeps on parameters from block runs at each corner, outside CI; doc/sweeps/ records
+# each table with its commit. A corner whose block runs fail still gets its rows, marked failed,
+# so signoff's verdict is ignored here and the collector fails instead.
+SWEEPS := build/sweeps
+SWEEP_JOBS ?= 2
+sweeps: all
+	-signoff sim model/sweeps.toml sweeps --corner $(CURVE_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)
+	python3 model/collect_sweeps.py $(SWEEPS)/spec/sweeps $(CURVE_CORNERS) doc/sweeps
 
 # the wake window of the last sign-off run, 20 samples a corner
 window:

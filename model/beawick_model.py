@@ -37,7 +37,9 @@ class Parameters:
     n_ut_v: float
     pump_share: float
     hold_rest_v: float
-    hold_tau_s: float
+    hold_fast_share: float
+    hold_fast_tau_s: float
+    hold_slow_tau_s: float
     trip_v: float
     shifter_delay_s: float
     # amplifier chain
@@ -151,24 +153,89 @@ def fit_rectifier(rises, wavelet, n_ut_range=(0.015, 0.12), steps=40):
     return n_ut_v, share_for(n_ut_v)
 
 
-def exponential_from_two(rise_first, rise_second, interval_s):
-    """Final value and time constant of a rise read at interval_s and twice that from its start."""
+def hold_rise(time_s, final_v, parameters):
+    """Hold above its rest time_s into a burst that settles it at final_v."""
+    fast = parameters.hold_fast_share * np.exp(-np.asarray(time_s) / parameters.hold_fast_tau_s)
+    slow = (1 - parameters.hold_fast_share) * np.exp(-np.asarray(time_s) / parameters.hold_slow_tau_s)
+    return final_v * (1 - fast - slow)
+
+
+def settled_from_two(rise_first, rise_second, interval_s):
+    """Settled value of a rise read at interval_s and twice that, as one exponential would give.
+
+    Only the late part of the rise is used, where the slow time constant alone is left.
+    """
     if not 0 < rise_first < rise_second:
         raise ModelError(f"hold rises {rise_first} and {rise_second} V are not a growing exponential")
     ratio = rise_second / rise_first - 1.0
     if not 0 < ratio < 1:
         raise ModelError(f"hold rises {rise_first} and {rise_second} V give no time constant")
-    tau_s = -interval_s / math.log(ratio)
-    return rise_second / (1 - ratio ** 2), tau_s
+    return rise_second / (1 - ratio ** 2)
 
 
-def wake_time(amplitude_v, parameters, wavelet):
+def fit_hold_shape(times_s, rise, final_v, fast_range_s=(0.02e-6, 2e-6),
+                   slow_range_s=(0.2e-6, 20e-6), steps=80):
+    """Fast share and the two time constants of a hold trace that settles at final_v.
+
+    For each pair of time constants the share is linear, so the pair is found on a grid.
+    Returns the share, both time constants and the rms error.
+    """
+    times_s = np.asarray(times_s, dtype=float)
+    rise = np.asarray(rise, dtype=float)
+    if len(times_s) < 6 or rise.shape != times_s.shape or not np.all(np.isfinite(rise)):
+        raise ModelError(f"a hold trace needs at least 6 points with one time each, not "
+                         f"{rise.size} rises at {times_s.size} times")
+    if not (0 < rise[0] < rise[-1] < final_v):
+        raise ModelError(f"the hold trace ({rise[0]} to {rise[-1]} V) does not rise towards {final_v} V")
+
+    best = None
+    for fast_s in np.geomspace(*fast_range_s, steps):
+        for slow_s in np.geomspace(*slow_range_s, steps):
+            if slow_s < 1.5 * fast_s:
+                continue
+            difference = np.exp(-times_s / slow_s) - np.exp(-times_s / fast_s)
+            target = rise - final_v * (1 - np.exp(-times_s / slow_s))
+            share = float(np.dot(difference, target) / np.dot(difference, difference) / final_v)
+            if not 0 <= share <= 1:
+                continue
+            fitted = final_v * (1 - share * np.exp(-times_s / fast_s)
+                                - (1 - share) * np.exp(-times_s / slow_s))
+            error = float(np.sqrt(np.mean((fitted - rise) ** 2)))
+            if best is None or error < best[3]:
+                best = (share, float(fast_s), float(slow_s), error)
+    if best is None:
+        raise ModelError("no pair of time constants fits the hold trace")
+    return best
+
+
+def wake_time(amplitude_v, parameters, wavelet, steps=60):
     """From the burst's start to wake: hold reaches the trip, then the shifter decides."""
     final = hold_rise_settled(amplitude_v, parameters.n_ut_v, parameters.pump_share, wavelet)
     needed = parameters.trip_v - parameters.hold_rest_v
     if final <= needed:
         return math.inf
-    return parameters.hold_tau_s * math.log(final / (final - needed)) + parameters.shifter_delay_s
+    low, high = 0.0, parameters.hold_slow_tau_s
+    while hold_rise(high, final, parameters) < needed:
+        high *= 2
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if hold_rise(middle, final, parameters) < needed:
+            low = middle
+        else:
+            high = middle
+    return high + parameters.shifter_delay_s
+
+
+def false_wake_odds(amplitude_v, parameters, wavelet, sigma_v):
+    """Settled hold, its margin to the trip and the share of samples that wake on it.
+
+    The trip less the resting hold is taken as normal with sigma_v over mismatch.
+    """
+    if not sigma_v > 0:
+        raise ModelError(f"mismatch sigma {sigma_v} V must be positive")
+    settled = hold_rise_settled(amplitude_v, parameters.n_ut_v, parameters.pump_share, wavelet)
+    margin = parameters.trip_v - parameters.hold_rest_v - settled
+    return settled, margin, 0.5 * math.erfc(margin / sigma_v / math.sqrt(2))
 
 
 # Amplifier chain
@@ -183,19 +250,29 @@ def low_pass(signal, tau_s, dt_s=STEP_S):
     return result
 
 
-def chain_fires(amplitude_v, sign, parameters, wavelet, dt_s=STEP_S):
-    """Stage 1 as a comparator: the gate beyond its skew, through tau1, integrated to a decision.
+def largest_flux(amplitude_v, sign, parameters, wavelet, dt_s=STEP_S):
+    """Stage 1 as a comparator: the gate beyond its skew, through tau1, integrated.
 
     The integral stops at zero below the threshold, because a stage 2 held off by stage 1's
     resting output keeps no memory of the wrong sign.
     """
     gate = parameters.coupling * low_pass(sign * amplitude_v * wavelet, parameters.tau1_s, dt_s)
     flux = 0.0
+    largest = 0.0
     for overdrive in gate - parameters.skew_v:
         flux = max(0.0, flux + overdrive * dt_s)
-        if flux >= parameters.decision_flux_vs:
-            return True
-    return False
+        largest = max(largest, flux)
+    return largest
+
+
+def chain_fires(amplitude_v, sign, parameters, wavelet, dt_s=STEP_S):
+    return largest_flux(amplitude_v, sign, parameters, wavelet, dt_s) >= parameters.decision_flux_vs
+
+
+def decision_margin(amplitude_v, parameters, wavelet):
+    """Largest flux over the decision flux for a rising and a falling wavelet; below 1 is a bit error."""
+    return tuple(largest_flux(amplitude_v, sign, parameters, wavelet) / parameters.decision_flux_vs
+                 for sign in (1, -1))
 
 
 def smallest_wavelet(sign, parameters, wavelet, low_v=0.001, high_v=1.0, steps=30):

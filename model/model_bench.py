@@ -21,9 +21,10 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 SMALL_STEP_V = 0.002
 OVERDRIVES_V = (0.004, 0.016)
 BURSTS_V = (0.25, 0.15)
-HOLD_MID_S = 2.8e-6
-HOLD_END_S = 4.6e-6
 BURST_START_S = 1e-6
+HOLD_MID_S = 2.8e-6
+BURST_END_S = 4.6e-6
+SLOT_PAIR_S = 100e-9
 
 # bisection of the short packet
 PACKET_HIGH_V = 0.1
@@ -124,18 +125,52 @@ def wake_path(work):
     if set(rises) != {round(b, 6) for b in BURSTS_V}:
         raise BenchError(f"wake_path ran bursts of {sorted(rises)} V, not {BURSTS_V}")
 
+    settled = {amplitude: model.settled_from_two(middle - rest, end - rest, HOLD_MID_S - BURST_START_S)
+               for amplitude, (rest, middle, end) in rises.items()}
     high = round(max(BURSTS_V), 6)
     rest = rises[high][0]
-    settled = {}
-    tau = None
-    for amplitude, (rest_here, middle, end) in rises.items():
-        final, tau_here = model.exponential_from_two(middle - rest_here, end - rest_here,
-                                                     HOLD_MID_S - BURST_START_S)
-        settled[amplitude] = final
-        if amplitude == high:
-            tau = tau_here
-    return dict(rest=rest, settled=settled, tau=tau, peak_ratio=peaks[high] / high,
-                wake_at=wakes[high], trace=work / f"hold_{high:g}.dat")
+    times, means = slot_means(work / f"hold_{high:g}.dat")
+    share, fast_tau, slow_tau, error = model.fit_hold_shape(times, means - rest, settled[high])
+    return dict(rest=rest, settled=settled, fast_share=share, fast_tau=fast_tau,
+                slow_tau=slow_tau, fit_error=error, peak_ratio=peaks[high] / high,
+                wake_at=wakes[high], times=times, trace=means - rest)
+
+
+def slot_means(path):
+    """Hold above ref averaged over each pair of slots of the burst, a rising and a falling
+    wavelet, against the time from the burst's start to the middle of the pair."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the hold trace {path}: {error}")
+    if data.shape[1] < 2 or len(data) < 2:
+        raise BenchError(f"{path} holds no hold trace")
+    times, rise = data[:, 0], data[:, 1]
+    if times[-1] < BURST_END_S - SLOT_PAIR_S:
+        raise BenchError(f"the hold trace {path} ends at {times[-1]} s, before the burst does")
+
+    starts = BURST_START_S + SLOT_PAIR_S * np.arange(round((BURST_END_S - BURST_START_S) / SLOT_PAIR_S))
+    means = []
+    for start in starts:
+        inside = (times >= start) & (times < start + SLOT_PAIR_S)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"the hold trace {path} has too few points from {start} s")
+        steps = np.diff(times[inside])
+        middles = (rise[inside][1:] + rise[inside][:-1]) / 2
+        means.append(np.sum(middles * steps) / np.sum(steps))
+    return starts + SLOT_PAIR_S / 2 - BURST_START_S, np.array(means)
+
+
+def crossing_time(times, rise, level):
+    """First time at which the slot-pair means of the hold reach level, interpolated."""
+    above = np.nonzero(rise >= level)[0]
+    if len(above) == 0:
+        raise BenchError(f"the hold never reached the trip ({level * 1e3:.1f} mV)")
+    index = above[0]
+    if index == 0:
+        return times[0]
+    share = (level - rise[index - 1]) / (rise[index] - rise[index - 1])
+    return times[index - 1] + share * (times[index] - times[index - 1])
 
 
 def shifter(work):
@@ -143,17 +178,6 @@ def shifter(work):
     if "condition met" not in log:
         raise BenchError("level_shifter: wake never rose on the ramp")
     return echoed(log, "trip_v", 1)[0][0]
-
-
-def crossing_time(path, level):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise BenchError(f"{path} holds no hold trace")
-    times, rise = data[:, 0], data[:, 1]
-    above = np.nonzero((times > BURST_START_S) & (rise >= level))[0]
-    if len(above) == 0:
-        raise BenchError(f"the hold never reached the trip in {path}")
-    return times[above[0]]
 
 
 def short_packet(work, amplitude_v, logic):
@@ -185,6 +209,27 @@ def transistor_mda(work, logic):
     return high, low
 
 
+def corner_parameters(work):
+    """Block runs at the corner that signoff set, and the model's parameters from them."""
+    chain = amplifier(work)
+    wake = wake_path(work)
+    trip = shifter(work)
+
+    load = model.load_for_peak_ratio(wake["peak_ratio"])
+    _, wavelet = model.unit_wavelet(load)
+    n_ut, share = model.fit_rectifier(list(wake["settled"].items()), wavelet)
+    crossing = crossing_time(wake["times"], wake["trace"], trip - wake["rest"])
+    wake_after = wake["wake_at"] - BURST_START_S
+    if wake_after <= crossing:
+        raise BenchError(f"wake {wake_after} s into the burst comes before the hold reaches the trip")
+    parameters = model.Parameters(
+        pin_load_f=load, n_ut_v=n_ut, pump_share=share, hold_rest_v=wake["rest"],
+        hold_fast_share=wake["fast_share"], hold_fast_tau_s=wake["fast_tau"],
+        hold_slow_tau_s=wake["slow_tau"], trip_v=trip, shifter_delay_s=wake_after - crossing,
+        **chain)
+    return parameters, wavelet, wake
+
+
 def main():
     work = Path(environment("SIGNOFF_DIR"))
     environment("SIGNOFF_HEADER")
@@ -194,22 +239,9 @@ def main():
     logic = work / "rx_logic.sp"
     logic.write_text((ROOT / "spice" / "rx_logic.sp").read_text().replace("$ROOT", str(ROOT)))
 
-    # block runs
-    chain = amplifier(work)
-    wake = wake_path(work)
-    trip = shifter(work)
-
-    # parameters
-    load = model.load_for_peak_ratio(wake["peak_ratio"])
-    _, wavelet_loaded = model.unit_wavelet(load)
-    n_ut, share = model.fit_rectifier(list(wake["settled"].items()), wavelet_loaded)
-    crossing = crossing_time(wake["trace"], trip)
-    if wake["wake_at"] <= crossing:
-        raise BenchError(f"wake at {wake['wake_at']} s comes before the hold reaches the trip")
-    parameters = model.Parameters(
-        pin_load_f=load, n_ut_v=n_ut, pump_share=share, hold_rest_v=wake["rest"],
-        hold_tau_s=wake["tau"], trip_v=trip, shifter_delay_s=wake["wake_at"] - crossing,
-        **chain)
+    parameters, wavelet_loaded, wake = corner_parameters(work)
+    load, n_ut, share, trip = (parameters.pin_load_f, parameters.n_ut_v, parameters.pump_share,
+                               parameters.trip_v)
 
     # model figures
     mda, rising, falling = model.minimum_detectable_amplitude(parameters, wavelet_loaded)
@@ -229,7 +261,12 @@ def main():
     figure("n_ut_mv", n_ut * 1e3)
     figure("pump_share", share)
     figure("hold_rest_mv", wake["rest"] * 1e3)
-    figure("hold_tau_us", wake["tau"] * 1e6)
+    figure("hold_fast_share", parameters.hold_fast_share)
+    figure("hold_fast_tau_us", parameters.hold_fast_tau_s * 1e6)
+    figure("hold_slow_tau_us", parameters.hold_slow_tau_s * 1e6)
+    figure("hold_fit_rms_mv", wake["fit_error"] * 1e3)
+    for amplitude, settled in sorted(wake["settled"].items()):
+        figure(f"hold_settled_{amplitude * 1e3:.0f}mv_mv", settled * 1e3)
     figure("trip_mv", trip * 1e3)
     figure("shifter_delay_us", parameters.shifter_delay_s * 1e6)
     figure("wake_time_model_us", wake_model * 1e6)

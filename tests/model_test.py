@@ -24,7 +24,7 @@ def pulse_wavelet(width_s, second_s=0.0, dt_s=model.STEP_S, length_s=10e-9):
 
 def chain(**changes):
     values = dict(pin_load_f=0.0, n_ut_v=0.04, pump_share=0.9, hold_rest_v=0.0,
-                  hold_tau_s=1e-6, trip_v=0.03, shifter_delay_s=1e-6, skew_v=0.010,
+                  hold_fast_share=0.0, hold_fast_tau_s=0.1e-6, hold_slow_tau_s=1e-6, trip_v=0.03, shifter_delay_s=1e-6, skew_v=0.010,
                   coupling=1.0, stage1_gain=10.0, tau1_s=1e-13, decision_flux_vs=5e-12,
                   decision_delay_s=0.5e-9, detector_delay_s=0.5e-9)
     values.update(changes)
@@ -80,26 +80,67 @@ class WakePath(unittest.TestCase):
         with self.assertRaisesRegex(model.ModelError, "do not grow"):
             model.fit_rectifier([(0.25, 0.02), (0.15, 0.03)], wavelet)
 
-    def test_exponential_from_two(self):
+    def test_settled_from_two(self):
         final, tau = 0.05, 1.2e-6
         first = final * (1 - math.exp(-1.8e-6 / tau))
         second = final * (1 - math.exp(-3.6e-6 / tau))
-        got_final, got_tau = model.exponential_from_two(first, second, 1.8e-6)
-        self.assertAlmostEqual(got_final, final, delta=1e-9)
-        self.assertAlmostEqual(got_tau, tau, delta=1e-12)
+        self.assertAlmostEqual(model.settled_from_two(first, second, 1.8e-6), final, delta=1e-9)
 
-    def test_exponential_refuses_falling_hold(self):
+    def test_settled_refuses_falling_hold(self):
         with self.assertRaisesRegex(model.ModelError, "not a growing"):
-            model.exponential_from_two(0.03, 0.02, 1.8e-6)
+            model.settled_from_two(0.03, 0.02, 1.8e-6)
+
+    def test_hold_shape_recovered(self):
+        # 30% at 0.2 us and 70% at 2 us, read every 100 ns as the bench does
+        truth = chain(hold_fast_share=0.3, hold_fast_tau_s=0.2e-6, hold_slow_tau_s=2e-6)
+        times = np.arange(0.05e-6, 3.6e-6, 0.1e-6)
+        share, fast, slow, error = model.fit_hold_shape(times, model.hold_rise(times, 0.06, truth), 0.06)
+        self.assertAlmostEqual(share, 0.3, delta=0.02)
+        # the time constants lie on a grid of 6% steps
+        self.assertAlmostEqual(fast / 0.2e-6, 1.0, delta=0.1)
+        self.assertAlmostEqual(slow / 2e-6, 1.0, delta=0.1)
+        self.assertLess(error, 0.2e-3)
+
+    def test_hold_shape_refuses_falling_trace(self):
+        times = np.arange(0.05e-6, 3.6e-6, 0.1e-6)
+        with self.assertRaisesRegex(model.ModelError, "does not rise"):
+            model.fit_hold_shape(times, 0.03 - times * 1e3, 0.06)
+
+    def test_hold_shape_refuses_short_trace(self):
+        with self.assertRaisesRegex(model.ModelError, "at least 6 points"):
+            model.fit_hold_shape([1e-7, 2e-7], [0.01, 0.02], 0.06)
 
     def test_wake_time(self):
         # square wave: settled rise is n UT ln cosh; trip at half of it gives tau ln 2
         wavelet = np.array([1.0, -1.0])
         final = model.hold_rise_settled(0.25, 0.04, 0.9, wavelet)
-        parameters = chain(trip_v=final / 2, hold_tau_s=1e-6, shifter_delay_s=0.5e-6)
+        parameters = chain(trip_v=final / 2, shifter_delay_s=0.5e-6)
         self.assertAlmostEqual(model.wake_time(0.25, parameters, wavelet),
                                1e-6 * math.log(2) + 0.5e-6, delta=1e-12)
         self.assertEqual(model.wake_time(0.01, parameters, wavelet), math.inf)
+
+    def test_wake_time_fast_share(self):
+        # all of the rise in the fast part: tau_fast ln 2 to half of it
+        wavelet = np.array([1.0, -1.0])
+        final = model.hold_rise_settled(0.25, 0.04, 0.9, wavelet)
+        parameters = chain(trip_v=final / 2, shifter_delay_s=0.0, hold_fast_share=1.0)
+        self.assertAlmostEqual(model.wake_time(0.25, parameters, wavelet), 0.1e-6 * math.log(2),
+                               delta=1e-12)
+
+    def test_false_wake_odds(self):
+        # settled hold one sigma under the trip: 15.9% of the samples wake
+        wavelet = np.array([1.0, -1.0])
+        settled = model.hold_rise_settled(0.1, 0.04, 0.9, wavelet)
+        parameters = chain(trip_v=settled + 0.005, hold_rest_v=0.0)
+        got, margin, share = model.false_wake_odds(0.1, parameters, wavelet, 0.005)
+        self.assertAlmostEqual(got, settled, delta=1e-12)
+        self.assertAlmostEqual(margin, 0.005, delta=1e-12)
+        self.assertAlmostEqual(share, 0.1587, delta=0.0005)
+        self.assertGreater(model.false_wake_odds(0.3, parameters, wavelet, 0.005)[2], 0.5)
+
+    def test_false_wake_refuses_no_sigma(self):
+        with self.assertRaisesRegex(model.ModelError, "sigma"):
+            model.false_wake_odds(0.1, chain(), np.array([1.0, -1.0]), 0.0)
 
 
 class Amplifier(unittest.TestCase):
@@ -124,6 +165,12 @@ class Amplifier(unittest.TestCase):
             worst, rising, falling = model.minimum_detectable_amplitude(chain(), sign * wavelet)
             self.assertAlmostEqual(worst, 0.015, delta=0.0002)
             self.assertAlmostEqual(min(rising, falling), 0.0125, delta=0.0002)
+
+    def test_decision_margin(self):
+        # a 1 ns lobe at 25 mV: (25 - 10) mV ns over 5 mV ns; the falling wavelet gives nothing
+        rising, falling = model.decision_margin(0.025, chain(), pulse_wavelet(1e-9))
+        self.assertAlmostEqual(rising, 3.0, delta=0.01)
+        self.assertEqual(falling, 0.0)
 
     def test_decision_from_steps_in_both_orders(self):
         flux, delay, tau1 = 2e-12, 0.3e-9, 0.2e-9
