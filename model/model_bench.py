@@ -68,15 +68,31 @@ def run_deck(work, name, deck, parameters, includes, stopped=False):
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped with code {result.returncode} on {name} (see {name}.log)")
 
-    # A failed measure keeps its old value, so every failure voids the run.
-    for line in log.splitlines():
+    problem = log_problem(log, stopped)
+    if problem:
+        raise BenchError(f"{name}: {problem} (see {name}.log)")
+    return log
+
+
+def log_problem(log, stopped=False):
+    """The first line of an ngspice log that voids the run, or None.
+
+    A failed measure keeps its old value, so every failure voids the run. The one exception is
+    a gmin or source stepping that fails while a later one completes, which ngspice reports
+    on its way to an operating point that it then finds.
+    """
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
         lowered = line.lower()
+        if "stepping failed" in lowered and any("stepping completed" in later.lower()
+                                                for later in lines[index + 1:]):
+            continue
         if ("failed" in lowered or "out of interval" in lowered or "unable to open" in lowered
                 or lowered.startswith("error")):
-            raise BenchError(f"{name}: {line.strip()} (see {name}.log)")
+            return line.strip()
         if "too many iterations" in lowered and not stopped:
-            raise BenchError(f"{name}: {line.strip()} (see {name}.log)")
-    return log
+            return line.strip()
+    return None
 
 
 def echoed(log, name, count):

@@ -253,6 +253,31 @@ class BenchLog(unittest.TestCase):
             model_bench.echoed("skew_v = 0.02x\n", "skew_v", 1)
 
 
+class LogCheck(unittest.TestCase):
+    stepping = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\n")
+
+    def test_clean_log(self):
+        self.assertIsNone(model_bench.log_problem("trip_v = 0.0316\n"))
+
+    def test_stepping_that_recovers(self):
+        log = self.stepping + "Note: True gmin stepping completed\ntrip_v = 0.0316\n"
+        self.assertIsNone(model_bench.log_problem(log))
+
+    def test_stepping_that_does_not_recover(self):
+        log = self.stepping + "Warning: True gmin stepping failed\n"
+        self.assertEqual(model_bench.log_problem(log), "Warning: Dynamic gmin stepping failed")
+
+    def test_failed_measure(self):
+        log = "Note: True gmin stepping completed\nmeasure 'trip' failed\n"
+        self.assertEqual(model_bench.log_problem(log), "measure 'trip' failed")
+
+    def test_iterations_only_when_not_stopped(self):
+        log = "doAnalyses: TRAN:  Timestep too small; too many iterations\n"
+        self.assertIsNone(model_bench.log_problem(log, stopped=True))
+        self.assertIsNotNone(model_bench.log_problem(log))
+
+
 class HoldTrace(unittest.TestCase):
     # the cases rise by 10 mV/us from the burst's start at 1 us
 
