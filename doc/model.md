@@ -10,13 +10,13 @@ The model (`model/beawick_model.py`) follows a wavelet from the transmitter to t
 
     H(A) = n UT ln( < exp(k A w(t) / n UT) > )
 
-where the average runs over both signs and k is the share of the pin's swing that reaches the diodes. The hold approaches H(A) with the time constant tau_hold.
+where the average runs over both signs and k is the share of the pin's swing that reaches the diodes. The hold approaches H(A) along two exponentials,
 
-**Level shifter.** wake rises a delay t_shift after hold - ref crosses the trip T, so
+    h(t) = H(A) (1 - a exp(-t / tau_fast) - (1 - a) exp(-t / tau_slow))
 
-    t_wake(A) = tau_hold ln( H / (H - (T - H_rest)) ) + t_shift
+because the rectifier has two slow poles, the pump node and the hold itself (see the wake path description). A share a of the rise comes in the first few hundred nanoseconds. The first cut of the model used one exponential through the late points, which reached the trip at 1.09 us at tt, while the mean hold got there at 0.85 us.
 
-and no wake comes where H(A) stays below T - H_rest.
+**Level shifter.** wake rises a delay t_shift after h(t) crosses the trip T less the resting hold, so t_wake(A) is the crossing time, found by bisection, plus t_shift. No wake comes where H(A) stays below T - H_rest.
 
 **Amplifier chain.** Stage 1 is a comparator. Its gate follows c A w(t) through a first-order low-pass of tau1, and its threshold is the skew S. The later stages need the overdrive to last, so the chain fires once the running integral of (gate - S), held at zero from below, reaches the decision flux Phi. The integral is held at zero because stage 2 is cut off while stage 1's output rests on the wrong side and keeps nothing of a lobe of the wrong sign. The MDA is the smallest A that fires, for the worse of the two polarities, since every frame carries both. det follows a decision by the detector delay.
 
@@ -34,10 +34,13 @@ and no wake comes where H(A) stays below T - H_rest.
 | tau1 | 63% time of out1 after that step (stage1) | 0.187 ns |
 | Phi, fixed delay | time to out3 crossing half the supply after steps of 4 and 16 mV of overdrive, fitted as t = delay + tau1 + Phi/overdrive (stage1) | 2.24 mV ns, 0.33 ns |
 | detector delay | det after out3 in the same runs, the larger of the two (stage1) | 0.58 ns |
-| n UT, k | settled rises at 250 and 150 mV bursts, each extrapolated from hold - ref at 2.8 and 4.6 us (wake_path) | 19.4 mV, 0.72 |
-| tau_hold | from the same two points of the 250 mV burst (wake_path) | 1.67 us |
+| H(250 mV), H(150 mV) | settled rises, each extrapolated as one exponential from hold - ref at 2.8 and 4.6 us (wake_path) | 66.1 mV, 16.3 mV |
+| n UT, k | fitted to those two settled rises | 19.4 mV, 0.72 |
+| a, tau_fast, tau_slow | the 250 mV trace averaged over each 100 ns pair of slots, fitted with H(250 mV) held (wake_path) | 0.177, 0.154 us, 1.94 us (rms error 0.64 mV) |
 | T | level shifter alone, hold ramped at 0.025 mV/us from 10 mV below ref (level_shifter) | 31.6 mV |
-| t_shift | wake time less the time at which hold - ref reached T in the 250 mV run (wake_path) | 1.61 us |
+| t_shift | wake time less the time at which the slot-pair mean of hold - ref reached T in the 250 mV run (wake_path) | 1.11 us |
+
+The hold carries a ripple of about 13 mV either side of its mean under a 250 mV burst, so the crossing is taken on the mean over each pair of slots (a rising and a falling wavelet). The first cut took it on the raw trace, where a ripple peak reached the trip at 0.35 us while the mean got there at 0.85 us, and that difference went into t_shift.
 
 The decks are in `model/decks/`. The bench writes each one around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in `$SIGNOFF_DIR`. The trip is found with a ramp because the shifter holds its decision and a DC sweep under ngbehavior=hsa loses it.
 
@@ -47,20 +50,28 @@ The full packet runs 12 us and takes about five minutes, so the bench bisects a 
 
 ## Results
 
-From `signoff sim signoff/beawick.toml model --corner tt --samples 0 -j 1`, run on the tree of commit 86c5e44 before the 200 mV bracket was added (that change does not touch a run that decodes at 100 mV). The bench took 5 min 37 s with one other simulation running beside it.
+From `signoff sim signoff/beawick.toml model --corner tt --samples 0 -j 1` on the tree of commit 1ddad4a. The bench took 6 min 6 s with other simulations running beside it. The parameter table above comes from the same run.
 
 | Figure | Model | Transistors |
 |---|---|---|
 | MDA, worse polarity (mV) | 53.5 (rising) | 60.0 (short packet) |
 | MDA, falling wavelet (mV) | 38.7 | |
 | model_agreement, mda_error_pct | 10.9% (limit 20%) | |
-| wake time at 250 mV (us) | 2.70 | 1.96 |
+| wake time at 250 mV (us) | 2.00 | 1.96 |
 | listening after wake, worst phase (ns) | 179 | |
 | first bit after wake (ns) | 190 | |
 
-For comparison, the wavelet bench gave 59.6 mV and 42.5 mV for lone rising and falling wavelets at tt on the same core.
+For comparison, the wavelet bench gave 59.6 mV and 42.5 mV for lone rising and falling wavelets at tt on the same core. With tau1 alone and no decision flux, the chain would fire at about 33 mV, which is why the decision flux is part of the comparator.
 
-The wake time is the weak part of the model. The hold rises faster in its first microsecond than one exponential through the 2.8 us and 4.6 us points, so the transistors' hold reaches the trip 0.35 us into the burst, while the model's exponential takes 1.09 us. The fitted n UT of 19.4 mV is below kT/q for the same reason and must be read as a fit, not as a device figure. With tau1 alone and no decision flux, the chain would fire at about 33 mV, which is why the decision flux is part of the comparator.
+The wake time was 2.70 us in the first cut of the model, with one exponential (tau_hold 1.67 us) and the crossing taken on the raw trace. Note that t_shift comes from the same 250 mV run, so the agreement at 250 mV checks only how well h(t) follows the mean hold near the trip. The model sweeps give the wake time at other amplitudes and corners. At 250 mV they read 1.86 us against 1.83 us at ss_cold and 2.69 us against 2.74 us at ff_hot (`make sweeps` at commit 1fc1631, whose model differs from 1ddad4a only in how a log is checked).
+
+Three runs by hand at tt, outside every bench, bound the wake-path figures:
+
+- The wake_path deck run for 14 us shows the hold of a 250 mV burst peaking at 72.6 mV about 9 us into the burst and that of a 150 mV burst at 16.8 mV at 7 us. Both then sag by a few millivolts as ref drifts. The extrapolated H(A) is therefore 9% and 3% low.
+- The level shifter alone, with hold stepped from 10 mV below ref to 5, 10, 20 and 40 mV above its trip, wakes after 1.89, 1.35, 0.98 and 0.74 us. The shifter's delay grows as the overdrive falls, while the model keeps t_shift constant.
+- The level shifter alone, fed with the recorded hold of the 250 mV run, woke 2.66 us into the burst, against 1.96 us in the model bench's wake_path run. Feeding it the slot-pair mean instead changed that by under 0.01 us, so the ripple does not matter, but something in the full wake path speeds the shifter up. That is why t_shift is taken from the wake path and not from the shifter alone.
+
+The fitted n UT of 19.4 mV is below kT/q and must be read as a fit, not as a device figure.
 
 ## Planted fault
 
@@ -68,4 +79,4 @@ The wake time is the weak part of the model. The hold rises faster in its first 
 
 ## Not done
 
-The sweeps too long for CI (bit errors against data amplitude per corner, wake time against burst amplitude, first bit against the wake's phase) have no make target yet. The bench has run at tt only.
+The bench runs at tt only. The sweeps on the model at tt, ss_cold and ff_hot are described in the model sweeps document.
