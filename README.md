@@ -111,7 +111,7 @@ make packet    # main job: the packet bench at tt, printing the bits sent and re
 make test      # unit tests, then signoff/pending, then the whole sign-off of every configuration
 ```
 
-`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/`, `make picture` renders `doc/layout.png`, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI, recorded in `doc/crossings.md`). `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`; on a clean clone of commit 9b2d984 it took 38 min 43 s on 8 cores, against a 30 minute aim; the mismatch runs of false_wake, wake_window and wavelet take most of it.
+`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/`, `make picture` renders `doc/layout.png`, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (outside CI, recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model at tt, ss_cold and ff_hot on parameters from its own block runs at each corner (outside CI, tables in `doc/sweeps/`, described in the model sweeps document). `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`; on a clean clone of commit 9b2d984 it took 38 min 43 s on 8 cores, against a 30 minute aim; the mismatch runs of false_wake, wake_window and wavelet take most of it.
 
 | Folder | Contents |
 |---|---|
