@@ -62,7 +62,7 @@ make packet    # main job: the packet bench at tt, printing the bits sent and re
 make test      # unit tests, then signoff/pending, then the whole sign-off of every configuration
 ```
 
-`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/` and `make picture` renders `doc/layout.png`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (recorded in `doc/crossings.md`), `make curves` runs the transistor-level sweeps behind the datasheet's curves into `doc/curves/`, `make window` collects the wake window from the last sign-off run, `make sweeps` runs the behavioural model's sweeps into `doc/sweeps/`, and `make plots` draws the curves. `make sequencer-flow` runs the sequencer through the OpenROAD flow alone. `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`. On a clean clone of commit 7472567 it took 35 min 40 s on 8 cores, against a 30 minute aim, mostly in the mismatch runs of false_wake and wake_window; their trip finder has since dropped a DC sweep that took about a third of each run.
+`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/` and `make picture` renders `doc/layout.png`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (recorded in `doc/crossings.md`), `make curves` runs the transistor-level sweeps behind the datasheet's curves into `doc/curves/`, `make window` collects the wake window from the last sign-off run, `make sweeps` runs the behavioural model at tt, ss_cold and ff_hot on parameters from its own block runs at each corner (tables in `doc/sweeps/`, described in `doc/sweeps.md`), and `make plots` draws the curves. `make sequencer-flow` runs the sequencer through the OpenROAD flow alone. `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`. On a clean clone of commit 7472567 it took 35 min 40 s on 8 cores, against a 30 minute aim, mostly in the mismatch runs of false_wake and wake_window; their trip finder has since dropped a DC sweep that took about a third of each run.
 
 | Folder | Contents |
 |---|---|
