@@ -82,6 +82,8 @@ JOBS ?= 8
 curves: all
 	-signoff sim curves/curves.toml standby --corner $(CURVE_CORNERS) --at temp=0,25,50,70 --samples 0 -j $(JOBS) --out $(CURVES)/standby
 	tclsh doc/collect_runs.tcl $(CURVES)/standby/spec/standby i_standby_na i_core_na i_bias_na i_rectifier_na i_shifter_na > doc/curves/standby.csv
+	-signoff sim curves/curves.toml standby --corner ff_hot --at vdd=1.8 --at temp=0,25,50,70 --samples 0 -j $(JOBS) --out $(CURVES)/standby_1v8
+	tclsh doc/collect_runs.tcl $(CURVES)/standby_1v8/spec/standby i_standby_na i_core_na i_bias_na i_rectifier_na i_shifter_na > doc/curves/standby_ff_1v8.csv
 	-signoff sim curves/curves.toml wake --corner $(CURVE_CORNERS) --at amplitude=0.15,0.2,0.25,0.3,0.4,0.5 --samples 0 -j $(JOBS) --out $(CURVES)/wake
 	tclsh doc/collect_runs.tcl $(CURVES)/wake/spec/wake wake_time_us hold_rise_mv trip_mv > doc/curves/wake_time.csv
 	-signoff sim curves/curves.toml frame --corner $(CURVE_CORNERS) --at adata=0.03,0.04,0.05,0.06,0.08,0.1 --samples 0 -j $(JOBS) --out $(CURVES)/frame
@@ -97,9 +99,10 @@ sweeps: all
 	python3 model/collect_sweeps.py $(SWEEPS)/spec/sweeps $(CURVE_CORNERS) doc/sweeps
 
 # the wake window of the last sign-off run, 20 samples a corner
+SIGNOFF_OUT ?= build/signoff/beawick
 window:
-	tclsh doc/collect_runs.tcl build/signoff/beawick/spec/false_wake hold_final_mv trip_mv hold_rest_mv > doc/curves/window_100.csv
-	tclsh doc/collect_runs.tcl build/signoff/beawick/spec/wake_window hold_rise_mv trip_mv hold_rest_mv > doc/curves/window_250.csv
+	tclsh doc/collect_runs.tcl $(SIGNOFF_OUT)/spec/false_wake hold_final_mv trip_mv hold_rest_mv > doc/curves/window_100.csv
+	tclsh doc/collect_runs.tcl $(SIGNOFF_OUT)/spec/wake_window hold_rise_mv trip_mv hold_rest_mv > doc/curves/window_250.csv
 
 plots:
 	python3 doc/plot_curves.py doc/curves doc

@@ -16,6 +16,7 @@ import matplotlib.pyplot as plot
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LABELS = {"tt": "tt, 1.8 V", "ss_cold": "ss, 1.62 V", "ff_hot": "ff, 1.98 V"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES = {"tt": "o-", "ss_cold": "s-", "ff_hot": "^--"}
 
 
 def read(folder, name):
@@ -27,11 +28,12 @@ def read(folder, name):
     if not rows:
         sys.exit(f"{path}: no rows")
     for row in rows:
-        match = re.match(r"(tt|ss_cold|ff_hot)(?:_([a-z]+)_([-0-9.e]+))?", row["run"])
+        match = re.fullmatch(r"(tt|ss_cold|ff_hot)((?:_[a-z]+_[-0-9.e]+)*)", row["run"])
         if not match:
             sys.exit(f"{path}: run name {row['run']} names no corner")
         row["corner"] = match.group(1)
-        row["swept"] = float(match.group(3)) if match.group(3) else None
+        settings = re.findall(r"_([a-z]+)_([-0-9.e]+)", match.group(2))
+        row["swept"] = float(settings[0][1]) if settings else None
     return rows
 
 
@@ -65,7 +67,9 @@ def standby(source, target):
     figure, axes = figure_axes("Standby current", "temperature (C)", "current (nA)")
     for corner in CORNERS:
         x, y = series(rows, corner, "i_standby_na")
-        axes.plot(x, y, "o-", color=COLOURS[corner], label=LABELS[corner])
+        axes.plot(x, y, STYLES[corner], color=COLOURS[corner], label=LABELS[corner])
+    x, y = series(read(source, "standby_ff_1v8.csv"), "ff_hot", "i_standby_na")
+    axes.plot(x, y, "^:", color="tab:purple", label="ff, 1.8 V")
     axes.axhline(200, color="black", linestyle="--", linewidth=1, label="limit at 1.8 V")
     save(figure, axes, os.path.join(target, "standby_current.png"))
 
@@ -83,7 +87,7 @@ def against_amplitude(source, target, name, figure_name, title, ylabel, limit=No
         shown = [(1e3 * a, b) for a, b in zip(x, y) if ceiling is None or b <= ceiling]
         missed = [(1e3 * a, b) for a, b in zip(x, y) if ceiling is not None and b > ceiling]
         if shown:
-            axes.plot(*zip(*shown), "o-", color=COLOURS[corner], label=LABELS[corner])
+            axes.plot(*zip(*shown), STYLES[corner], color=COLOURS[corner], label=LABELS[corner])
         if missed:
             axes.plot(*zip(*missed), "x", color=COLOURS[corner], markersize=8)
     if limit is not None:
