@@ -52,15 +52,23 @@ A row marked open stands in the pending list of the sign-off configuration, with
 
 ## Curves
 
-The curves come from the recorded runs in `doc/curves/`, whose first line names the commit that made them, and are drawn by `make plots`.
+The curves come from transistor-level runs (`make curves`, schematic with the core extracted) recorded in `doc/curves/`, whose first line names the commit that made them, and are drawn by `make plots`. The behavioural model's sweeps over the same quantities are in `doc/sweeps.md`.
 
 ![standby current](standby_current.png)
 
+At 1.8 V the standby current stays below the 200 nA limit from 0 to 70 C at every process corner, with 173 nA at ff and 70 C the highest. At ff with 1.98 V and 70 C it reaches 217 nA, outside the 1.8 V condition of the limit, because the sleeping core's leakage grows to 133 nA there. The bias reference, rectifier and level shifter draw 65 to 105 nA together and fall slightly with temperature.
+
 ![wake time](wake_time.png)
+
+A 250 mV burst wakes the receiver in 1.8 to 2.7 us, and the wake time falls to about 0.6 us at 500 mV. A 150 mV burst never wakes it within the 5 us burst, and 200 mV wakes it at tt and ss_cold but not at ff_hot, where the rectifier's rise is smallest. A cross marks a burst that did not wake the receiver.
 
 ![bit errors](bit_errors.png)
 
+At tt and ff_hot a 32-bit frame decodes without error from 60 mV. At ss_cold it needs between 80 and 100 mV (24 bit errors at 80 mV), in line with the smallest rising wavelet of 80 to 88 mV that fires the chain there. Below its threshold the chain misses the rising wavelets, so about every other bit is lost (16 errors).
+
 ![wake window](wake_window.png)
+
+Each point is one mismatch sample of the sign-off run. The settled hold of a 100 mV burst (H100) stays at least 10 mV below the same sample's trip at every corner, but at ff_hot the hold of a 250 mV burst 4.6 us into it (H250) overlaps the spread of the trip, which is why the wake_margin_250 row stays open.
 
 ## Area
 
