@@ -56,7 +56,7 @@ The curves come from transistor-level runs (`make curves`, schematic with the co
 
 ![standby current](standby_current.png)
 
-At 1.8 V the standby current stays below the 200 nA limit from 0 to 70 C at every process corner, with 173 nA at ff and 70 C the highest. At ff with 1.98 V and 70 C it reaches 217 nA, outside the 1.8 V condition of the limit, because the sleeping core's leakage grows to 133 nA there. The bias reference, rectifier and level shifter draw 65 to 105 nA together and fall slightly with temperature.
+At 1.8 V the standby current stays below the 200 nA limit from 0 to 70 C at every process corner, with 173 nA at ff and 70 C the highest. At ff with 1.98 V and 70 C it reaches 217 nA, outside the 1.8 V condition of the limit, because the sleeping core's leakage grows to 133 nA there. The bias reference, rectifier and level shifter draw 61 to 111 nA together and fall slightly with temperature.
 
 ![wake time](wake_time.png)
 
@@ -64,7 +64,7 @@ A 250 mV burst wakes the receiver in 1.8 to 2.7 us, and the wake time falls to a
 
 ![bit errors](bit_errors.png)
 
-At tt and ff_hot a 32-bit frame decodes without error from 60 mV. At ss_cold it needs between 80 and 100 mV (24 bit errors at 80 mV), in line with the smallest rising wavelet of 80 to 88 mV that fires the chain there. Below its threshold the chain misses the rising wavelets, so about every other bit is lost (16 errors).
+At tt and ff_hot a 32-bit frame decodes without error from 60 mV. At ss_cold it needs between 80 and 100 mV (24 bit errors at 80 mV), in line with the smallest rising wavelet that fires the chain there (81 mV nominal and 88 mV in the worst of 20 samples, wavelet bench). Below its threshold the chain misses the rising wavelets, so about every other bit is lost (16 errors).
 
 ![wake window](wake_window.png)
 
