@@ -294,7 +294,9 @@ def main():
     figure("mda_model_mv", mda * 1e3)
     sys.stdout.flush()
 
-    # transistors
+    # transistors, unless only the model's figures are asked for
+    if "--model-only" in sys.argv[1:]:
+        return
     high, low = transistor_mda(work, logic)
     figure("mda_transistor_mv", high * 1e3)
     figure("mda_transistor_resolution_mv", (high - low) * 1e3)
