@@ -77,7 +77,7 @@ The fitted n UT of 19.4 mV is below kT/q and must be read as a fit, not as a dev
 
 `tests/faults/stage1_coupling_half.patch` draws stage 1's coupling capacitor 8 um square in place of 16 um. The gate capacitance then takes a larger share, so the coupling falls to 0.71, and the skew charge lands on a smaller gate, so the skew grows to 66.8 mV (stage1 deck on the patched, extracted layout at tt). The model's MDA rises to 155 mV, which fails the project's row model_mda (at most 70 mV at tt, the same 30% margin under the specification's 100 mV rows as skew_transient). model_agreement alone would not show the fault, because the transistors' MDA moves with the model's. The short packet no longer decoded at 100 mV in that run either. That run used the bench before the 200 mV bracket was added, so it printed the model's figures and then stopped with an error. It was made on a patched copy with `signoff sim`, not through signoff's own fault run.
 
-The row model_mda is judged on a second bench, model_prediction, which runs the same script with `--model-only`: the block runs and the model's figures without the transistors' bisection (93 s at tt on one core against about 6 minutes), so the fault reruns a short bench. signoff's own fault run on the full model bench gave model_mda 155.4 mV under the patch (`signoff run signoff/beawick.toml --only faults`, commit 7a39c6f).
+The row model_mda is judged on a second bench, model_prediction, which runs the same script with `--model-only`: the block runs and the model's figures without the transistors' bisection (93 s at tt on one core against about 6 minutes), so the fault reruns a short bench. signoff's own fault run on the full model bench gave model_mda 155.4 mV under the patch (`signoff run signoff/beawick.toml --only faults`, commit 6953593, which ran the full model bench).
 
 ## Not done
 
