@@ -52,25 +52,17 @@ cwire_det_rst det_rst vss 10f
 
 .control
 set num_threads=1
-save vdd gclk det det_d det_q det_rst
 
-* det well ahead of the edge: nominal clock-to-Q
-alterparam coarse = -2.5n
-reset
-tran 2p 15n
-let half = v(vdd)[0] / 2
-meas tran t_clock when v(gclk)=half rise=1
-meas tran t_q when v(det_q)=half rise=1
-let tcq0 = t_q - t_clock
-set half = "$&half"
-set tcq0 = "$&tcq0"
+* master latch of det_q: it hangs near mid-rail while det_q can already sit at ground
+set master = "xdet_q.a_761_289#"
+save vdd gclk det det_d det_q det_rst $master
 
 * Bisection on the det time, lo captured and hi missed. The bounds stay in the const plot
 * because every tran starts a new one, and the offset reaches alterparam in three parts
 * because $& keeps only six digits. The bounds are odd values: after a reset, ngspice
 * stopped with a time step too small at the end of the run for a det time of exactly 2.265 ns.
 setplot const
-let steps = 44
+let steps = 36
 let lo = -2.5000317e-9
 let hi = 1.4999683e-9
 let shift = vector(steps)*0
@@ -79,6 +71,18 @@ let captured = vector(steps)*0
 let rst_peak = vector(steps)*0
 let det_low = vector(steps)*0
 let resolved = vector(steps)*0
+
+* Runs stop 3 ns after the edge while det_q resolves early. A run that has not settled
+* by then is repeated up to 15 ns, and later runs last as long as the deepest settled
+* run needed plus 1.5 ns, so the bisection only pays for the depth it has reached.
+let short_end = 7.5n
+let long_end = 15n
+let next_end = short_end
+let deepest_so_far = 0
+let runs = 0
+let done = steps
+let bracket_early = 0
+let bracket_late = 0
 let step = -2
 while step lt steps
   if step eq -2
@@ -96,111 +100,106 @@ while step lt steps
   alterparam coarse = $&coarse
   alterparam fine = $&fine
   alterparam finest = $&finest
-  reset
-  tran 2p 15n
+  let run_end = next_end
+  let again = 1
+  while again
+    set run_end = "$&run_end"
+    reset
+    tran 2p $run_end
 
-  * crossings from the vectors, so that a late or missing edge gives a figure
-  let after = time gt 4.3n
-  let clock_low = (v(gclk) lt $half)*after
-  let t_clock = vecmax(clock_low*time)
-  let q_low = (v(det_q) lt $half)*after
-  let t_q = vecmax(q_low*time)
-  let q_end = v(det_q)[length(time) - 1]
-  let tcq = t_q - t_clock
-  let settled = t_q lt 14.7n
-  let peak = vecmax(v(det_rst)*after)
-  let low = v(det)[length(time) - 1]
-  set q_end = "$&q_end"
-  set tcq = "$&tcq"
-  set peak = "$&peak"
-  set low = "$&low"
-  set settled = "$&settled"
-  setplot const
-
-  if step lt 0
-    if step eq -2
-      let bracket_early = $q_end gt $half
-    else
-      let bracket_late = $q_end lt $half
+    * crossings from the vectors, so that a late or missing edge gives a figure
+    let half = v(vdd)[0] / 2
+    let after = time gt 4.3n
+    let clock_low = (v(gclk) lt half)*after
+    let t_clock = vecmax(clock_low*time)
+    let q_low = (v(det_q) lt half)*after
+    let t_q = vecmax(q_low*time)
+    let last = length(time) - 1
+    let q_end = v(det_q)[last]
+    let tcq = t_q - t_clock
+    let tail = time gt time[last] - 0.3n
+    let q_tail = v(det_q)*tail
+    let master_tail = v($master)*tail
+    let high = (vecmin(q_tail + 4*half*(1 - tail)) gt 1.8*half)*(vecmin(master_tail + 4*half*(1 - tail)) gt 1.8*half)
+    let low = (vecmax(q_tail) lt 0.2*half)*(vecmax(master_tail) lt 0.2*half)
+    let settled = high + low
+    let peak = vecmax(v(det_rst)*after)
+    let det_end = v(det)[last]
+    set half = "$&half"
+    set t_clock = "$&t_clock"
+    set q_end = "$&q_end"
+    set tcq = "$&tcq"
+    set peak = "$&peak"
+    set det_end = "$&det_end"
+    set settled = "$&settled"
+    setplot const
+    let runs = runs + 1
+    let again = ($settled eq 0)*(run_end lt long_end)
+    if again
+      let run_end = long_end
     end
-  else
+  end
+
+  if step eq -2
+    let bracket_early = $q_end gt $half
+    let tcq0 = $tcq
+    let t_clock0 = $t_clock
+  end
+  if step eq -1
+    let bracket_late = $q_end lt $half
+  end
+  if step ge 0
     let shift[step] = x
     let delay[step] = $tcq
     let rst_peak[step] = $peak
-    let det_low[step] = $low
+    let det_low[step] = $det_end
     let resolved[step] = $settled
     if $q_end gt $half
       let captured[step] = 1
-      let lo = x
-    else
-      let hi = x
+    end
+    if $settled
+      if $q_end gt $half
+        let lo = x
+        let deepest_so_far = deepest_so_far + ($tcq - deepest_so_far)*($tcq gt deepest_so_far)
+      else
+        let hi = x
+      end
     end
   end
+
+  * an unsettled run leaves its side unknown, so the bisection ends there
+  if $settled
+    let next_end = t_clock0 + deepest_so_far + 1.5n
+    let next_end = next_end + (short_end - next_end)*(next_end lt short_end)
+    let next_end = next_end + (long_end - next_end)*(next_end gt long_end)
+    let step = step + 1
+  else
+    let done = step + 1
+    let step = steps
+  end
+end
+
+* every run against the balance point, for the fit in det_q_fit.tcl
+let balance = (lo + hi)/2
+let offset = shift - balance
+let bracket = hi - lo
+let bracketed = bracket_early*bracket_late
+echo "tcq0 $&tcq0" > det_q_runs.dat
+echo "bracketed $&bracketed" >> det_q_runs.dat
+echo "bracket $&bracket" >> det_q_runs.dat
+echo "half $half" >> det_q_runs.dat
+echo "offset delay captured resolved det_rst_peak det_end" >> det_q_runs.dat
+let step = 0
+while step lt done
+  let o = offset[step]
+  let d = delay[step]
+  let c = captured[step]
+  let r = resolved[step]
+  let p = rst_peak[step]
+  let e = det_low[step]
+  echo "$&o $&d $&c $&r $&p $&e" >> det_q_runs.dat
   let step = step + 1
 end
-
-* clock-to-Q against the distance from the balance point, captured side
-* A run whose det_q has not settled 0.3 ns before the end stays out of the fit.
-let balance = (lo + hi)/2
-let distance = abs(balance - shift)
-let fit = captured*resolved*(distance lt 1e-12)*(distance gt 1e-21)
-let points = mean(fit)*steps
-let logd = ln(distance + 1e-30)
-let sw = points
-let sx = mean(fit*logd)*steps
-let sy = mean(fit*delay)*steps
-let sxx = mean(fit*logd*logd)*steps
-let sxy = mean(fit*logd*delay)*steps
-let slope = (sw*sxy - sx*sy)/(sw*sxx - sx*sx)
-let intercept = (sy - slope*sx)/sw
-let tau = -slope
-let residual = sqrt(mean(fit*(delay - intercept - slope*logd)^2)*steps/points)
-
-* window: both sides of the balance point, taken from the captured side's fit
-let t0 = 2*exp((intercept - $tcq0)/tau)
-
-* failure rate per wavelet
-* det_cleared samples det_q at the falling edge half a cycle later, the other registers a
-* cycle later; 1 ns of the half cycle goes to its setup time and the clock tree's skew.
-let tclk = 20e-9
-let settle = tclk/2 - 1e-9
-let rate_log10 = log10(t0/tclk) - (settle - $tcq0)/(tau*ln(10))
-let odds_log10 = -rate_log10
-
-* deepest run on each side, and what det_rst did while det_q hung
-let deepest = vecmax(delay*captured)
-let closest = vecmin(distance + (1 - fit)*1)
-let miss_peak = vecmax(rst_peak*(1 - captured))
-let miss_det_low = vecmin(det_low + captured*5)
-let cleared_misses = mean((1 - captured)*(det_low lt $half))*steps
-
-let tcq0_ps = $tcq0*1e12
-let tau_ps = tau*1e12
-let t0_ps = t0*1e12
-let residual_ps = residual*1e12
-let deepest_tcq_ps = deepest*1e12
-let closest_as = closest*1e18
-let settle_ns = settle*1e9
-let miss_det_rst_peak_mv = miss_peak*1e3
-let miss_det_low_mv = miss_det_low*1e3
-let bracketed = bracket_early*bracket_late
-print distance delay captured resolved
-echo "bracketed = $&bracketed"
-echo "fit_points = $&points"
-
-* without a bracket or a fit the judged figures stay unprinted, so their rows fail
-if bracketed*(points ge 5)
-  echo "tcq0_ps = $&tcq0_ps"
-  echo "tau_ps = $&tau_ps"
-  echo "t0_ps = $&t0_ps"
-  echo "fit_residual_ps = $&residual_ps"
-  echo "deepest_tcq_ps = $&deepest_tcq_ps"
-  echo "closest_as = $&closest_as"
-  echo "settle_ns = $&settle_ns"
-  echo "wavelets_per_failure_log10 = $&odds_log10"
-  echo "miss_det_rst_peak_mv = $&miss_det_rst_peak_mv"
-  echo "miss_det_low_mv = $&miss_det_low_mv"
-  echo "cleared_misses = $&cleared_misses"
-end
+echo "runs = $&runs"
 .endc
 .end
