@@ -75,6 +75,8 @@ let resolved = vector(steps)*0
 * Runs stop 3 ns after the edge while det_q resolves early. A run that has not settled
 * by then is repeated up to 15 ns, and later runs last as long as the deepest settled
 * run needed plus 1.5 ns, so the bisection only pays for the depth it has reached.
+* The end is a whole number of 0.5 ns: ngspice stopped with a time step too small at
+* the end of runs that ended at 7.627 and 7.637 ns.
 let short_end = 7.5n
 let long_end = 15n
 let next_end = short_end
@@ -169,7 +171,7 @@ while step lt steps
 
   * an unsettled run leaves its side unknown, so the bisection ends there
   if $settled
-    let next_end = t_clock0 + deepest_so_far + 1.5n
+    let next_end = floor((t_clock0 + deepest_so_far + 1.5n)/0.5n + 1)*0.5n
     let next_end = next_end + (short_end - next_end)*(next_end lt short_end)
     let next_end = next_end + (long_end - next_end)*(next_end gt long_end)
     let step = step + 1
