@@ -72,11 +72,12 @@ let rst_peak = vector(steps)*0
 let det_low = vector(steps)*0
 let resolved = vector(steps)*0
 
-* Runs stop 3 ns after the edge while det_q resolves early. A run that has not settled
-* by then is repeated up to 15 ns, and later runs last as long as the deepest settled
-* run needed plus 1.5 ns, so the bisection only pays for the depth it has reached.
-* The end is a whole number of 0.5 ns: ngspice stopped with a time step too small at
-* the end of runs that ended at 7.627 and 7.637 ns.
+* The first runs stop at 7.5 ns, about 2 ns after the gated edge, while det_q resolves
+* early, and the first of all (det 2.5 ns early) also gives the nominal clock-to-Q.
+* A run that has not settled by then is repeated up to 15 ns. Later runs last as long
+* as the deepest settled run needed plus 1.5 ns, so the bisection only pays for the
+* depth it has reached. Ends are rounded up to 0.5 ns because ngspice stopped with a
+* time step too small at the end of runs that ended at 7.627 and 7.637 ns.
 let short_end = 7.5n
 let long_end = 15n
 let next_end = short_end

@@ -130,7 +130,7 @@ The wake latch's clear was changed from the plan, because a clear that follows t
      - none needed for the pulse: a det_q that hangs and falls back leaves det_rst within 2.5 mV of ground. The late resolution itself misses the 1e12 row at ss_cold (see below); the RTL is unchanged
      - det_q_metastability (rows det_q_failure, det_q_tau, det_q_reset_hold)
 
-S3 was measured on transistors. Synthesis of the RTL onto the kit's cells (``make synth``) puts det_q in a sky130_fd_sc_hd__dfrtp_1. The det_q_metastability bench drives that flop through the clock gate (and2_1 behind 1 kohm, 60 fF of clock tree) and from the real envelope detector and input buffer, with every load that the netlist hangs on det_q and det_rst fed back to the detector. It bisects the det time across the gated edge in 44 runs, down to about 1e-22 s, and fits the clock-to-Q delay against the log of the distance from the balance point. We take the window T0 as the width of offsets, both sides, whose clock-to-Q exceeds the nominal one.
+S3 was measured on transistors. Synthesis of the RTL onto the kit's cells (``make synth``) puts det_q in a sky130_fd_sc_hd__dfrtp_1. The det_q_metastability bench drives that flop through the clock gate (and2_1 behind 1 kohm, 60 fF of clock tree) and from the real envelope detector and input buffer, with every load that the netlist hangs on det_q and det_rst fed back to the detector. It bisects the det time across the gated edge in 36 steps, down to about 6e-20 s, and a post step fits the clock-to-Q delay against the log of the distance from the balance point. We take the window T0 as the width of offsets, both sides, whose clock-to-Q exceeds the nominal one.
 
 det_cleared samples det_q at the falling edge, so det_q has half a cycle less 1 ns (setup and clock skew), 9 ns in all, before a register uses it. A det_q that resolves later leaves det_rst high for a further cycle, into the next wavelet's slot. det_rst itself never follows a hanging det_q, so the pulse that the finding feared does not occur.
 
@@ -143,22 +143,22 @@ det_cleared samples det_q at the falling edge, so det_q has half a cycle less 1 
      - T0 (ps)
      - Wavelets per failure (log10)
    * - tt
-     - 325
-     - 44.8
-     - 7.8
-     - 87.6
+     - 326
+     - 44.4
+     - 8.0
+     - 88.2
    * - ss_cold
      - 656
-     - 431
-     - 5.5
-     - 11.97
+     - 433
+     - 5.3
+     - 11.95
    * - ff_hot
      - 210
-     - 21.7
-     - 2.7
-     - 179.6
+     - 21.4
+     - 3.0
+     - 182.5
 
-The figures are from ``signoff sim signoff/beawick.toml det_q_metastability --corner CORNER --samples 0 -j 1`` at commit 4446824, on the kit cells' own netlists and rx_envelope as extracted from its layout. The paper estimate of 1e-5 a wavelet was far too pessimistic, but at ss_cold tau grows tenfold, because 1.62 V at 0 C leaves the flop's latch little overdrive, and the rate of 1.1e-12 a wavelet just misses the row's one failure in 1e12. No design change has been made. Two cures would reach the row. A det_q flop with a shorter tau at ss_cold can be measured with the same bench (a flop without the reset gate in its loop, such as dfxtp_1, is the first candidate). Alternatively det_cleared can sample det_q a full cycle after the capture, which gives 19 ns to settle, but det_rst then lasts 20 ns and the slot budget must be reworked to keep free time before the next wavelet.
+The figures are from ``signoff sim signoff/beawick.toml det_q_metastability --corner CORNER --samples 0 -j 1`` at commit 2d1353c, on the kit cells' own netlists and rx_envelope as extracted from its layout. The paper estimate of 1e-5 a wavelet was far too pessimistic, but at ss_cold tau grows tenfold, because 1.62 V at 0 C leaves the flop's latch little overdrive, and the rate of 1.1e-12 a wavelet just misses the row's one failure in 1e12. No design change has been made. Two cures were proposed. A det_q flop without the reset gate in its loop was measured with the same bench at ss_cold. dfxtp_1 and dfxtp_2 halve the window and reach 1e12.42 and 1e12.37 wavelets per failure, but their tau of 424 and 429 ps still misses det_q_tau, because every dfxtp size has the same master latch. That cure was therefore not taken. Alternatively det_cleared can sample det_q a full cycle after the capture, which gives 19 ns to settle, but det_rst then lasts 20 ns and the slot budget must be reworked to keep free time before the next wavelet.
 
 Review of the biased wake path
 ------------------------------
