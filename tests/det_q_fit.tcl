@@ -79,3 +79,6 @@ test det-q-post {the post step exits non-zero without a run table} -body {
   unset env(SIGNOFF_DIR)
   list [dict get $options -code] [string match *det_q_runs.dat* $message]
 } -result {1 1}
+
+# scratch tables of these tests
+file delete -force {*}[lmap name {det_q_slow.dat det_q_cleared.dat det_q_empty} {file join $scratch $name}]
