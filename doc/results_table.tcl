@@ -71,7 +71,7 @@ proc worst {row numbers} {
 
 proc source_of {bench} {
   switch -- $bench {
-    model { return "model" }
+    model - model_prediction { return "model" }
     sequencer_sim - sequencer_reset { return "RTL, Icarus" }
     sequencer_flow { return "flow" }
     bias - wake_trip { return "schematic" }

@@ -29,6 +29,7 @@ test channel-missing-deck {a missing deck fails} -body {
 source [file join [configure -testdir] decode.tcl]
 source [file join [configure -testdir] flow_reports.tcl]
 source [file join [configure -testdir] det_q_fit.tcl]
+source [file join [configure -testdir] window_table.tcl]
 
 test model {behavioural model and short-packet check} -body {
   exec python3 [file join [configure -testdir] model_test.py] 2>@1
