@@ -36,7 +36,9 @@ cw_det det vss 5f
 * det into the sequencer as synthesised: input buffer, the gate that forms D, det_q
 xbuf_det det vss vss vdd vdd det_buf sky130_fd_sc_hd__buf_1
 xiso det_buf vss vss vss vdd vdd det_d sky130_fd_sc_hd__lpflow_isobufsrc_1
-xdet_q gclk det_d rst_n vss vss vdd vdd det_q sky130_fd_sc_hd__dfrtp_1
+xdet_q gclk det_d vss vss vdd vdd det_q sky130_fd_sc_hd__dfxtp_1
+* det_q has no reset, so its slave starts at 0 here as the flush in PRECHARGE leaves it
+.ic v(xdet_q.a_891_413#)=0
 
 * every load of det_q in the netlist
 xdet_previous gclk det_q rst_n vss vss vdd vdd det_previous sky130_fd_sc_hd__dfrtp_1
@@ -54,7 +56,7 @@ cwire_det_rst det_rst vss 10f
 set num_threads=1
 
 * master latch of det_q: it hangs near mid-rail while det_q can already sit at ground
-set master = "xdet_q.a_761_289#"
+set master = "xdet_q.a_634_159#"
 save vdd gclk det det_d det_q det_rst $master
 
 * Bisection on the det time, lo captured and hi missed. The bounds stay in the const plot

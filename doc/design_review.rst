@@ -127,10 +127,10 @@ The wake latch's clear was changed from the plan, because a clear that follows t
      - clock_gate
    * - S3 a metastable det_q passes a short det_rst pulse that can clear the detector before the next edge captures it
      - minor
-     - none needed for the pulse: a det_q that hangs and falls back leaves det_rst within 2.5 mV of ground. The late resolution itself misses the 1e12 row at ss_cold (see below); the RTL is unchanged
+     - none needed for the pulse: a det_q that hangs and falls back leaves det_rst within 2.5 mV of ground. The late resolution missed the 1e12 row at ss_cold in a reset flop, so det_q now has no reset (see below)
      - det_q_metastability (rows det_q_failure, det_q_tau, det_q_reset_hold)
 
-S3 was measured on transistors. Synthesis of the RTL onto the kit's cells (``make synth``) puts det_q in a sky130_fd_sc_hd__dfrtp_1. The det_q_metastability bench drives that flop through the clock gate (and2_1 behind 1 kohm, 60 fF of clock tree) and from the real envelope detector and input buffer, with every load that the netlist hangs on det_q and det_rst fed back to the detector. It bisects the det time across the gated edge in 36 steps, down to about 6e-20 s, and a post step fits the clock-to-Q delay against the log of the distance from the balance point. We take the window T0 as the width of offsets, both sides, whose clock-to-Q exceeds the nominal one.
+S3 was measured on transistors. Synthesis of the RTL onto the kit's cells (``make synth``) first put det_q in a sky130_fd_sc_hd__dfrtp_1, and puts it in a dfxtp_1 since det_q lost its reset. The det_q_metastability bench drives that flop through the clock gate (and2_1 behind 1 kohm, 60 fF of clock tree) and from the real envelope detector and input buffer, with every load that the netlist hangs on det_q and det_rst fed back to the detector. It bisects the det time across the gated edge in 36 steps, down to about 6e-20 s, and a post step fits the clock-to-Q delay against the log of the distance from the balance point. We take the window T0 as the width of offsets, both sides, whose clock-to-Q exceeds the nominal one.
 
 det_cleared samples det_q at the falling edge, so det_q has half a cycle less 1 ns (setup and clock skew), 9 ns in all, before a register uses it. A det_q that resolves later leaves det_rst high for a further cycle, into the next wavelet's slot. det_rst itself never follows a hanging det_q, so the pulse that the finding feared does not occur.
 
@@ -158,7 +158,7 @@ det_cleared samples det_q at the falling edge, so det_q has half a cycle less 1 
      - 3.0
      - 182.5
 
-The figures are from ``signoff sim signoff/beawick.toml det_q_metastability --corner CORNER --samples 0 -j 1`` at commit 2d1353c, on the kit cells' own netlists and rx_envelope as extracted from its layout. The paper estimate of 1e-5 a wavelet was far too pessimistic, but at ss_cold tau grows tenfold, because 1.62 V at 0 C leaves the flop's latch little overdrive, and the rate of 1.1e-12 a wavelet just misses the row's one failure in 1e12. No design change has been made. Two cures were proposed. A det_q flop without the reset gate in its loop was measured with the same bench at ss_cold. dfxtp_1 and dfxtp_2 halve the window and reach 1e12.42 and 1e12.37 wavelets per failure, but their tau of 424 and 429 ps still misses det_q_tau, because every dfxtp size has the same master latch. That cure was therefore not taken. Alternatively det_cleared can sample det_q a full cycle after the capture, which gives 19 ns to settle, but det_rst then lasts 20 ns and the slot budget must be reworked to keep free time before the next wavelet.
+The figures are from ``signoff sim signoff/beawick.toml det_q_metastability --corner CORNER --samples 0 -j 1`` at commit 2d1353c, on the kit cells' own netlists and rx_envelope as extracted from its layout. The paper estimate of 1e-5 a wavelet was far too pessimistic, but at ss_cold tau grows tenfold, because 1.62 V at 0 C leaves the flop's latch little overdrive, and the rate of 1.1e-12 a wavelet just misses the row's one failure in 1e12. Two cures were proposed. A det_q flop without the reset gate in its loop halves the window, and that cure was taken: det_q is now a dfxtp_1, which reaches 1e12.42 wavelets per failure at ss_cold (87.6 at tt, 187.4 at ff_hot, from the same bench on the change). Its tau of 424 ps still misses det_q_tau, because every drive strength of a kit flop has the same master latch, so that row stays pending. Alternatively det_cleared can sample det_q a full cycle after the capture, which gives 19 ns to settle, but det_rst then lasts 20 ns and the slot budget must be reworked to keep free time before the next wavelet.
 
 Review of the biased wake path
 ------------------------------

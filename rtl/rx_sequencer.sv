@@ -54,15 +54,17 @@ module rx_sequencer (
       sync_second <= sync_first;
     end
 
-  // det_q is the only flop that samples det
+  // det_q is the only flop that samples det. It has no reset, because the reset device in
+  // a reset flop's master loop doubles the metastable window. PRECHARGE flushes it to 0
+  // long before ARMED reads it.
+  always_ff @(posedge clk)
+    det_q <= det && state_next == ARMED;
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      det_q <= 1'b0;
+    if (!rst_n)
       det_previous <= 1'b0;
-    end else begin
-      det_q <= det && state_next == ARMED;
+    else
       det_previous <= det_q;
-    end
 
   assign capture = state == ARMED && det_q && !det_previous;
   assign stuck = state == ARMED && det_q && det_previous;

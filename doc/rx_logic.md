@@ -27,7 +27,7 @@ The sequencer clears the latch one cycle after PRECHARGE starts (busy is already
 | ARMED | up to 250 | 0 | 0 | after each capture | 0 | toggles on a capture |
 | DISCHARGE | 16 | 1 | 0 | 1 | 1 | held |
 
-PRECHARGE starts by the third gated edge after wake. In ARMED one flop (det_q) samples det and everything else follows det_q. A capture is det_q high after a low; it pulses rx_edge for one cycle and toggles rx_data at the next edge. det_rst rises from det_q at the capturing edge and a falling-edge flop ends it half a cycle later. ARMED ends after 128 cycles without a capture, after 250 cycles in all, or when det_q is high at two consecutive edges (a stuck detector). rst_n resets every flop asynchronously into SLEEP and holds the wake latch clear.
+PRECHARGE starts by the third gated edge after wake. In ARMED one flop (det_q) samples det and everything else follows det_q. A capture is det_q high after a low; it pulses rx_edge for one cycle and toggles rx_data at the next edge. det_rst rises from det_q at the capturing edge and a falling-edge flop ends it half a cycle later. ARMED ends after 128 cycles without a capture, after 250 cycles in all, or when det_q is high at two consecutive edges (a stuck detector). rst_n resets every flop but det_q asynchronously into SLEEP and holds the wake latch clear. det_q has no reset, because the reset device in a reset flop's master loop doubles its metastable window, and PRECHARGE clears it before ARMED reads it.
 
 ## Verification
 
@@ -35,7 +35,7 @@ PRECHARGE starts by the third gated edge after wake. In ARMED one flop (det_q) s
 |---|---|---|
 | clock_gate | rx_logic at transistor level with the co-simulated sequencer, 2 us: wake rising at a clock edge, a 2.1 ns wake pulse falling 0.1 ns after a clock edge in SLEEP, wake falling 0.1 ns after the clock edge that ends DISCHARGE, det a few picoseconds ahead of a gated edge and about 15 ps behind another, det stuck high | failures, det_rst_width_ns, det_setup_ps, det_hold_ps, gate_delay_ps, i_standby_na, i_receive_ua |
 | sequencer_sim | `tb/rx_sequencer_tb.sv` in Icarus: frames without a reset, the first ending in 1, det stuck high, the quiet and frame limits, a restart from DISCHARGE, a short wake pulse, and a frame of 40 wavelets that puts det at every phase of the clock in 0.5 ns steps | failures |
-| det_q_metastability | the kit flop that holds det_q (dfrtp_1 in `make synth`) with its clock gate, the envelope detector and every load of det_q and det_rst; det bisected across the gated edge | tcq0_ps, tau_ps, t0_ps, wavelets_per_failure_log10, cleared_misses |
+| det_q_metastability | the kit flop that holds det_q (dfxtp_1 in `make synth` and the flow) with its clock gate, the envelope detector and every load of det_q and det_rst; det bisected across the gated edge | tcq0_ps, tau_ps, t0_ps, wavelets_per_failure_log10, cleared_misses |
 | sequencer_reset | `tb/rx_sequencer_reset_tb.sv` in Icarus: every output sampled from the reset onwards | unknown_outputs |
 
 The det offsets of clock_gate are set for the typical corner, where one pulse reaches the bridge 3 ps ahead of its gated edge and the other 19 ps behind. The gate delay moves with the corner (0.92 ns at ss_cold, 0.44 ns at ff_hot), so at ss_cold both pulses land about 0.2 ns ahead of their edges and at ff_hot both land 30 to 60 ps behind. Only tt puts one on each side, and every corner still checks that a single capture follows.

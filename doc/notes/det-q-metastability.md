@@ -49,3 +49,15 @@ The dfrtp_1 misses det_q_failure and det_q_tau at ss_cold. Its master latch has 
 Without the reset the window halves, which lifts the failure figure over 1e12, but tau barely moves. tau is set by the master latch, and the kit gives every dfxtp size the same master (0.75 and 0.64 um inverter), so a larger size only changes the output stage. No flop meets det_q_tau at ss_cold, so rtl/rx_sequencer.sv was left as it is. tt and ff_hot were not run for the dfxtp cells.
 
 The other cure in the design review, sampling det_q for det_cleared a full cycle later, was not tried here.
+
+## Second attempt: det_q without reset in the product
+
+det_q now has no reset in rtl/rx_sequencer.sv, so synthesis puts it in a dfxtp_1 (`make synth` and the OpenROAD flow's final netlist both do). A reset is not needed there. det_q only matters in ARMED, and PRECHARGE clocks a 0 into it five times before ARMED reads it. While rst_n is low every output is held by the state flops, so the Icarus reset test still sees no unknown output. The bench instantiates dfxtp_1 at det_q and starts its slave at 0 with an `.ic`, because without a reset the operating point can otherwise leave det_q high before the first edge (it did at tt, and the bisection then found no bracket).
+
+| Corner | tcq0 (ps) | tau (ps) | T0 (ps) | log10 wavelets per failure | cleared_misses |
+| --- | --- | --- | --- | --- | --- |
+| tt | 326 | 44.8 | 6.8 | 87.6 | 0 |
+| ss_cold | 666 | 424.4 | 2.54 | 12.42 | 0 |
+| ff_hot | 202 | 20.8 | 2.4 | 187.4 | 0 |
+
+Runs: `signoff sim signoff/beawick.toml det_q_metastability --corner CORNER --samples 0 -j 1` on the change, before commit. det_q_failure is now met at every corner. det_q_tau is not, and cannot be with the kit's flops: tau belongs to the master latch, and the kit's SPICE netlists give one master inverter to every drive strength of a flop type: 0.75 um PMOS and 0.64 um NMOS in dfxtp_1, dfxtp_2 and dfxtp_4, and 0.84 um and 0.64 um in dfrtp_1, dfrtp_2 and dfrtp_4. A stronger output stage does not touch tau.
