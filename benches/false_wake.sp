@@ -10,8 +10,8 @@ Beawick wake path, 100 mV burst held to the end
 
 vsupply vdd 0 {vdd}
 
-* burst: one wavelet every 50 ns, alternating in sign
-vtx tx 0 pulse(0 {amplitude/kchan/pin_ratio} 1u 0.5n 0.5n 49.5n 100n)
+* burst from 0.2 us, one wavelet every 50 ns, alternating in sign
+vtx tx 0 pulse(0 {amplitude/kchan/pin_ratio} 0.2u 0.5n 0.5n 49.5n 100n)
 xchannel tx rx_in channel
 
 * sleeping core as the pin's load
@@ -43,7 +43,7 @@ xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 .control
 set num_threads=1
 save v(rx_in) v(hold) v(ref) v(wake) v(vdd) v(sweep)
-tran 0.1n 11u
+tran 0.1n 8.2u
 
 * rising wake edges across half of vdd
 let above = v(wake) gt (v(vdd)/2)
@@ -53,21 +53,28 @@ let before = above[0,points-2]
 let edges = above[0] + mean(now*(1-before))*(points-1)
 echo "wake_edges = $&edges"
 
-meas tran pin_max max v(rx_in) from=1u to=11u
-meas tran pin_min min v(rx_in) from=1u to=11u
+meas tran pin_max max v(rx_in) from=0.2u to=8.2u
+meas tran pin_min min v(rx_in) from=0.2u to=8.2u
 let pin_peak_mv = 1e3*max(abs(pin_max), abs(pin_min))
 echo "pin_peak_mv = $&pin_peak_mv"
 
+* Each wavelet kicks the hold by a few millivolts, and the level shifter only sees the
+* average. H100 is therefore the mean over the last microsecond (20 wavelets), which
+* levels out 7 to 8 us into the burst. The slope against the mean 2 us earlier and the
+* highest kick are printed beside it.
 let rise = v(hold) - v(ref)
-meas tran hold_end find rise at=11u
-meas tran hold_9u find rise at=9u
-let hold_final_mv = hold_end*1e3
-let hold_slope = (hold_end - hold_9u)*1e3/2
+meas tran hold_mean avg rise from=7.2u to=8.2u
+meas tran hold_earlier avg rise from=5.2u to=6.2u
+meas tran hold_high max rise from=0.2u to=8.2u
+let hold_final_mv = hold_mean*1e3
+let hold_slope = (hold_mean - hold_earlier)*1e3/2
+let hold_peak_mv = hold_high*1e3
 echo "hold_final_mv = $&hold_final_mv"
 echo "hold_slope_mv_per_us = $&hold_slope"
+echo "hold_peak_mv = $&hold_peak_mv"
 
 * resting hold
-meas tran rest_level find rise at=0.95u
+meas tran rest_level find rise at=0.15u
 let hold_rest_mv = rest_level*1e3
 echo "hold_rest_mv = $&hold_rest_mv"
 

@@ -244,8 +244,12 @@ echo "open_loop_phase_margin_deg = $&pm_worst"
 * final value, and r is the largest swing on the far side after it over the first swing
 * The settling chain stays unpowered here, because its controls switch within these 40 ns
 * and, under some mismatch samples, held the time step at femtoseconds for minutes.
+* The 1 GH bias inductor and 1 F drive capacitor of the released stage-1 copy are only
+* for its AC run. Left in, they cost Newton 9 iterations a time step at ss_cold.
 save e1 f2 g3 xcore.xstage1.gate xcore.xstage2.gate xcore.xstage3.gate xcore.vdda1 xcore.vdda2 vdd
 alter vdd dc = 0
+alter lbias = 1n
+alter cdrive = 1p
 tran 2p 40n
 alter vdd dc = $supply
 let after = time gt 5n

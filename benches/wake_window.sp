@@ -1,4 +1,4 @@
-* Wake window of one sample: hold 4.6 us into a 250 mV burst against this sample's own trip
+* Wake window of one sample: hold 3.6 us into a 250 mV burst against this sample's own trip
 
 .include channel.sp
 .include ../spice/rx_core.sp
@@ -7,8 +7,8 @@
 
 vsupply vdd 0 {vdd}
 
-* burst from 1 us, one wavelet every 50 ns, alternating in sign
-vtx tx 0 pulse(0 {amplitude/kchan} 1u 0.5n 0.5n 49.5n 100n)
+* burst from 0.2 us, one wavelet every 50 ns, alternating in sign
+vtx tx 0 pulse(0 {amplitude/kchan} 0.2u 0.5n 0.5n 49.5n 100n)
 xchannel tx rx_in channel
 
 * sleeping core as the pin's load
@@ -39,11 +39,13 @@ xlatch wake 0 0 0 vdd vdd latch_q sky130_fd_sc_hd__nor2_1
 .control
 set num_threads=1
 save v(hold) v(ref) v(wake) v(vdd) v(sweep)
-tran 0.1n 4.6u
+tran 0.1n 3.8u
 
 let rise = v(hold) - v(ref)
-meas tran rest_level find rise at=0.95u
-meas tran rise_46 find rise at=4.6u
+* read 3.6 us into the burst, so that the level shifter's decision (about 1 us, wake_trip)
+* still ends within 4.6 us
+meas tran rest_level find rise at=0.15u
+meas tran rise_46 find rise at=3.8u
 let hold_rest_mv = rest_level * 1e3
 let hold_rise_mv = rise_46 * 1e3
 echo "hold_rest_mv = $&hold_rest_mv"

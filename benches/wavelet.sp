@@ -10,8 +10,8 @@ vss vss 0 0
 
 * transmitter: a rising step 10 ns after listening starts and a falling one 50 ns later,
 * amplitudes set from .control
-vstep_rise step_rise 0 pwl(0 0 440n 0 440.5n 1)
-vstep_fall step_fall 0 pwl(0 0 490n 0 490.5n 1)
+vstep_rise step_rise 0 pwl(0 0 180n 0 180.5n 1)
+vstep_fall step_fall 0 pwl(0 0 230n 0 230.5n 1)
 vamp_rise amp_rise 0 0.1
 vamp_fall amp_fall 0 0.1
 btx tx 0 v = (v(amp_rise)*v(step_rise) - v(amp_fall)*v(step_fall))/kchan
@@ -19,9 +19,9 @@ xchannel tx rx_in channel
 xcore vdd_core vss rx_in det pre pre_b off det_rst rx_core
 
 * controls through kit cells as in armed_quiet, det_rst for 10 ns from 20 ns after each wavelet
-voff_src off_src 0 pulse(0 {vdd} 300n 0.2n 0.2n 10u 20u)
-vpre_src pre_src 0 pulse({vdd} 0 310n 0.2n 0.2n 100n 20u)
-vrst_src rst_src 0 pwl(0 0 430n 0 430.2n {vdd} 460n {vdd} 460.2n 0 470n 0 470.2n {vdd} 510n {vdd} 510.2n 0 520n 0 520.2n {vdd})
+voff_src off_src 0 pulse(0 {vdd} 40n 0.2n 0.2n 10u 20u)
+vpre_src pre_src 0 pulse({vdd} 0 50n 0.2n 0.2n 100n 20u)
+vrst_src rst_src 0 pwl(0 0 170n 0 170.2n {vdd} 200n {vdd} 200.2n 0 210n 0 210.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd})
 xoff_drv off_src vss vss vdd vdd off sky130_fd_sc_hd__inv_2
 xpre_drv pre_src vss vss vdd vdd pre sky130_fd_sc_hd__inv_2
 xpreb_drv pre vss vss vdd vdd pre_b sky130_fd_sc_hd__inv_2
@@ -32,13 +32,13 @@ set num_threads=1
 save v(det) v(rx_in) i(vcore)
 
 * 100 mV wavelets: delay from the transmitter edge to det, and det cleared by det_rst
-tran 0.1n 540n
-meas tran t_rise_det when v(det)=0.9 rise=1 from=440n
-meas tran t_fall_det when v(det)=0.9 rise=2 from=440n
-meas tran det_cleared find v(det) at=485n
-meas tran i_listen avg i(vcore) from=431n to=439n
-let delay_rise = (t_rise_det - 440n)*1e9
-let delay_fall = (t_fall_det - 490n)*1e9
+tran 0.1n 280n
+meas tran t_rise_det when v(det)=0.9 rise=1 from=180n
+meas tran t_fall_det when v(det)=0.9 rise=2 from=180n
+meas tran det_cleared find v(det) at=225n
+meas tran i_listen avg i(vcore) from=171n to=179n
+let delay_rise = (t_rise_det - 180n)*1e9
+let delay_fall = (t_fall_det - 230n)*1e9
 let cleared = det_cleared lt 0.2
 let listen_ua = -i_listen*1e6
 echo "det_delay_rise_ns = $&delay_rise"
@@ -60,9 +60,9 @@ repeat 8
   set try_fall = $&try
   alter vamp_rise dc = $try_rise
   alter vamp_fall dc = $try_fall
-  tran 0.1n 540n
-  meas tran peak_rise max v(det) from=440n to=450n
-  meas tran peak_fall max v(det) from=490n to=500n
+  tran 0.1n 280n
+  meas tran peak_rise max v(det) from=180n to=190n
+  meas tran peak_fall max v(det) from=230n to=240n
   if peak_rise > 0.9
     set high_rise = $try_rise
   else

@@ -106,7 +106,7 @@ def wake_window(source, target):
         for offset, values, marker, colour, label in (
             (-0.2, hold_100, "v", "tab:green", "H100, settled"),
             (0.0, trips, "o", "black", "trip"),
-            (0.2, hold_250, "^", "tab:red", "H250 at 4.6 us"),
+            (0.2, hold_250, "^", "tab:red", "H250, 3.6 us into the burst"),
         ):
             axes.plot([index + offset] * len(values), values, marker, color=colour,
                       markersize=3, alpha=0.7, label=label if index == 0 else None)

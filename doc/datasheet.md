@@ -114,7 +114,7 @@ At tt and ff_hot a 32-bit frame decodes without error from 60 mV. At ss_cold it 
 
 ![wake window](wake_window.png)
 
-Each point is one mismatch sample of the sign-off run. The settled hold of a 100 mV burst (H100) stays at least 10 mV below the same sample's trip at every corner, but at ff_hot the hold of a 250 mV burst 4.6 us into it (H250) overlaps the spread of the trip, which is why the wake_margin_250 row stays open.
+Each point is one mismatch sample of the sign-off run. The settled hold of a 100 mV burst (H100) stays at least 10 mV below the same sample's trip at every corner, but at ff_hot the hold of a 250 mV burst 3.6 us into it (H250, which leaves the level shifter about 1 us to decide within 4.6 us) overlaps the spread of the trip, which is why the wake_margin_250 row stays open.
 
 ## Area
 
