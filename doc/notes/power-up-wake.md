@@ -14,7 +14,7 @@ Once rx_bias settled within 10% 20 us after a 10 us ramp at every corner, power_
 
 ## Fourth cut
 
-Traces of the power_up deck with more nodes saved (ngspice on the netlists of commit 6bd7efc, no burst, run to 30 us) showed that ref was not the slow node at tt and ss_cold. At 12 us ref sat only 4 mV (tt) and 8 mV (ss_cold) above its operating level. The slow node was vb. rx_bias delivers its current only once vdd passes about 1.5 V (8.5 us at tt, 10 us at ss_cold), and MB2's 24 nA then has to charge vb (about 115 fF, to 1.16 V at tt and 1.32 V at ss_cold) and, through M1, the pump node (about 210 fF, to 0.74 V and 0.84 V), while the sinks on ref already take most of that current. vb reached its level only at about 27 us (tt) and 32 us (ss_cold). With the pump node low, M2 cannot feed hold and M3 pulls it down, which is where the 90 mV and 277 mV come from.
+Traces of the power_up deck with more nodes saved (ngspice on the netlists of commit 6bd7efc, no burst, run to 30 us) showed that ref was not the slow node at tt and ss_cold. At 12 us ref sat only 4 mV (tt) and 8 mV (ss_cold) above its operating level. The slow node was vb. rx_bias delivers its current only once vdd passes about 1.5 V (8.5 us at tt, 10 us at ss_cold), and MB2's 24 nA then has to charge vb (about 115 fF, to 1.16 V at tt and 1.32 V at ss_cold) and, through M1, the pump node (about 210 fF, to 0.74 V and 0.84 V), while the sinks on ref already take most of that current. vb reached its level only at about 27 us at tt and after 30 us at ss_cold. With the pump node low, M2 cannot feed hold and M3 pulls it down, which is where the 90 mV and 277 mV come from.
 
 A second delay sat in the level shifter. Its bias detector held compare at vss until 13.5 us at tt and 15 us at ss_cold, because the quarter port current out of MRP1 had to charge about 5 um2 of gate on node ready (MRD and MRN).
 
@@ -30,7 +30,7 @@ The rectifier now primes vb during the ramp:
 | MPN | nfet_01v8_lvt 16/1, drain prime, gate replica, source ref | pulls prime down to ref once M5 carries about a fifth of its operating current |
 | MPP, MPS | pfet 1/2 on bias, pfet 1/1 on prime_b | hold prime up after the ramp, cut off once primed |
 
-While prime is high, vb follows the supply, and the pump node and replica follow vb through their diodes. When the replica comes up, MPN pulls prime to ref, prime_b goes to vdd and MPC and MPS turn off. Prime then rests on ref with no voltage across MPN. In the level shifter MRD is now 0.5/0.5 um and MRN 2/0.5 um, the same ratio on a fifth of the gate area.
+While prime is high, vb follows the supply, and the pump node and replica follow vb through their diodes. When the replica comes up, MPN pulls prime to ref, prime_b goes to vdd and MPC and MPS turn off. Prime then rests on ref with no voltage across MPN. In the level shifter MRD is now 0.5/0.5 um and MRN 2/0.5 um, the same ratio on a quarter of the gate area.
 
 ### Results
 
@@ -49,15 +49,16 @@ While prime is high, vb follows the supply, and the pump node and replica follow
 
 The power_up row came from `signoff sim signoff/beawick.toml power_up --corner C --samples 0 -j 1` and the rest from `signoff sim signoff/beawick.toml wake false_wake wake_window standby bias wake_trip --corner C --samples 0 -j 1`, both at commit fc60fba for each corner C. All bias rows were met at every corner. Standby is specified at tt only. At ff_hot the core alone draws 132.8 nA of the 218.6 nA. No mismatch runs were made.
 
-power_up_wake is now met at tt and ss_cold and missed at ff_hot, where the previous cut woke 4.05 us after the burst. At ff_hot the bias comes up early (about 5 us), and the charger lifts vb past its level (0.97 V against 0.91 V) before MPN lets go. The overshoot of rx_bias between 8 and 10 us then pushes more current into vb. With the replica already up, both end on ref through M5, so ref sits 36 mV above its level at 12 us (9 mV before). The replica then supplies ref almost fully, ref comes down only at about 8 mV/us, and hold stays 15 to 40 mV below ref through the burst. The earlier cuts got away with this at ff_hot only because the starved replica let ref fall faster. The row stays pending.
+power_up_wake is now met at tt and ss_cold and missed at ff_hot, where the previous cut woke 4.05 us after the burst. At ff_hot the bias comes up early (about 5 us), and the charger lifts vb past its level (0.97 V against 0.91 V) before MPN lets go. The overshoot of rx_bias between 8 and 10 us then pushes more current into vb. With the replica already up, both end on ref through M5, so ref sits 36 mV above its level at 12 us (9 mV before). The replica then supplies ref almost fully and ref comes down at only about 8 mV/us. Under the burst hold stays below ref for the first 4 us and ends the run 29.6 mV above it (hold_rise_end_mv), just short of the 30.4 mV trip. In the previous cut vb was still charging when rx_bias overshot, which took up the extra current. The row stays pending.
 
 MIN also draws a standing current, because its gate rests on ref: 0.93 nA at tt, 0.65 nA at ss_cold and 1.10 nA at ff_hot (operating point of the power_up deck). That is why the rectifier reads 30.8 nA in standby at tt. Every other start-up device carries leakage only (MPN 1 pA into ref, MPC and MPS below 1 fA at tt). A source-degenerated MIN removed the current but could no longer pull prime_b down during the ramp, so priming never happened.
 
 ### Variants that did not work
 
 These were ngspice runs of the power_up deck on hand-edited netlists, mostly without the burst.
-- A charger mirrored from the bias port (48 um2 of PMOS gate) slowed rx_bias itself, and bias_r had not come down by 24 us.
-- A short mirror (4/0.15 um) on the bias port charged vb to 1.48 V at tt, and ref ended 90 mV high.
-- A 5 x 5 um CP or a wider MPN put more of prime's charge into ref and released later, so hold ended up 70 to 100 mV below ref.
+- A charger mirrored from the bias port (48 um2 of PMOS gate) slowed rx_bias itself, and bias_r was still 33 mV off its level at 24 us (tt).
+- A short mirror (4/0.15 um) on the bias port charged vb to 1.48 V at tt, and ref went 87 mV high.
+- A 5 x 5 um CP released later and left hold 80 to 170 mV below ref at 12 us. With MPN 64 um wide, CP could no longer lift prime and the charger never turned on.
+- A weaker charger (0.42/8 um) let vb lag the supply and overshoot later, which left hold 59 mV below ref at 12 us at tt.
 - MPN with its source on a ref-gated sink instead of on ref released too late at every corner.
-- A charger through an LVT PMOS diode, released by the bias detector, left vb low at ss_cold.
+- A charger through an LVT PMOS diode, with a second release from a bias detector, failed at ss_cold, where the detector never released prime.
