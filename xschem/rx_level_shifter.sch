@@ -193,7 +193,7 @@ C {lab_pin.sym} 20 2070 0 0 {name=l119 sig_type=std_logic lab=ready_b}
 C {lab_pin.sym} -20 2100 0 0 {name=l120 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 20 2130 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {four times MRD, against MRP2 at one time MRP1; MRD and MRN are small, because the quarter port current charges their gates, and at 5 um2 ready_b fell only 3 us after the ramp} -60 1990 0 0 0.2 0.2 {}
+T {four times MRD, against MRP2 at one time MRP1; MRD and MRN are small, because the quarter port current charges their gates, and at 5 um2 ready_b fell only 3.5 us after the ramp at tt} -60 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MRP2 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 2100 0 0 {name=l124 sig_type=std_logic lab=bias}
