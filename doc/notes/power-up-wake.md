@@ -62,3 +62,12 @@ These were ngspice runs of the power_up deck on hand-edited netlists, mostly wit
 - A weaker charger (0.42/8 um) let vb lag the supply and overshoot later, which left hold 59 mV below ref at 12 us at tt.
 - MPN with its source on a ref-gated sink instead of on ref released too late at every corner.
 - A charger through an LVT PMOS diode, with a second release from a bias detector, failed at ss_cold, where the detector never released prime.
+
+Four single-device changes to the fourth cut were run afterwards with `signoff sim signoff/beawick.toml power_up --corner C --samples 0 -j 1` on copies of commit 3bb9296. None wakes at ff_hot, so the fourth cut stays as it is.
+
+| Change | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| MPC 0.42/4 um | 6.96 | 6.88 | 7.99 |
+| MPC 0.42/8 um | 7.56 | 7.74 | 7.99 |
+| CP 2 x 2 um | 5.43 | 3.74 | 7.99 (hold 14.7 mV above ref at the end) |
+| MPN 24/1 um | 4.61 | 4.35 | 7.99 (hold 30.1 mV above ref at the end) |
