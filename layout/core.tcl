@@ -53,14 +53,21 @@ proc via3 {x y} {
 # A centre of "next" puts the cell one gap to the right of the previous one.
 set cursor 0
 set gap 1.5
+set sd_via 100
 
-proc mos {name type w l cx bottom} {
-    global dev cursor gap
+proc mos {name type w l cx bottom {ring_side left}} {
+    global dev cursor gap sd_via
     set nmos [string match n* $type]
     if {$nmos} {
-        set options {topc 1 botc 0 viagl 100}
+        set options {topc 1 botc 0}
     } else {
-        set options {topc 0 botc 1 viagl 100}
+        set options {topc 0 botc 1}
+    }
+    lappend options viasrc $sd_via viadrn $sd_via
+    if {$ring_side eq "left"} {
+        lappend options viagl 100
+    } else {
+        lappend options viagr 100
     }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 {*}$options
@@ -96,15 +103,54 @@ proc mos {name type w l cx bottom} {
         set ring_half [expr {$half_height - 0.29}]
     }
     set dev($name,nmos) $nmos
+    set dev($name,width) $width
     set dev($name,left) [expr {$cx - $stripe}]
     set dev($name,right) [expr {$cx + $stripe}]
     set dev($name,s0) $s0
     set dev($name,s1) $s1
     set dev($name,x) $cx
     set dev($name,pad) [list [expr {$cx - $pad}] $pad0 [expr {$cx + $pad}] $pad1]
+    if {$ring_side ne "left"} {
+        set ring0 [expr {2 * $cx - $ring0 - 0.23}]
+    }
     set dev($name,ring) [list $ring0 [expr {$cy - $ring_half}] [expr {$ring0 + 0.23}] [expr {$cy + $ring_half}]]
     set dev($name,top) [expr {$bottom + $height}]
     set dev($name,bottom) $bottom
+}
+
+# Move a placed device sideways, keeping its recorded geometry in step.
+proc shift {name dx} {
+    global dev
+    select cell $name
+    lassign [box values] x0 y0
+    move to [on_grid [expr {$x0 + $dx}]] [on_grid $y0]
+    select clear
+    foreach key {x left right} {
+        set dev($name,$key) [expr {$dev($name,$key) + $dx}]
+    }
+    foreach key {pad ring} {
+        lassign $dev($name,$key) x0 y0 x1 y1
+        set dev($name,$key) [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+    }
+}
+
+# Place devices in columns from left to right, one gap apart. The devices of one column, one
+# in each row, share their centre.
+proc columns {list} {
+    global dev gap
+    set cursor 0
+    foreach column $list {
+        set half 0
+        foreach name $column {
+            set half [expr {max($half, $dev($name,width) / 2.0)}]
+        }
+        set cx [expr {$cursor + $half}]
+        foreach name $column {
+            shift $name [expr {$cx - $dev($name,x)}]
+        }
+        set cursor [expr {$cx + $half + $gap}]
+    }
+    return $cursor
 }
 
 # Tracks and rails
@@ -401,28 +447,31 @@ gds write $out_dir/rx_envelope.gds
 
 # rx_amp_stage
 
-# The transmission gate's nfet M3 and pfet M4 sit at the same x, one in each row, mirrored
-# about the channel, so that their gate and output connections are alike.
+# Columns of DN1/DP1, M5, M3/M4, M2/M1 and DN2/DP2. Every femtofarad on gate or out of this
+# stage slows the chain behind stage 1 and costs the smallest wavelet, so out is one short jumper
+# between the switch and the inverter, and gate keeps away from out and from the ring metal. The
+# transmission gate's nfet M3 and pfet M4 are mirrored about the channel with gate on their left
+# stripes and out on their right, so that their charge injection cancels. Their rings and the
+# inverter's have their metal on the right, beside out or a rail rather than gate.
 clear_cell
 load rx_amp_stage
+set sd_via 1
 
 tracks bottom -0.6 -0.7 {out}
 set rail(bottom) -1.4
-set cursor 0
-mos DN1 nfet_01v8 0.42 0.25 next 0
-mos M2 nfet_01v8_lvt 1.2 0.25 next 0
-mos M5 nfet_01v8 0.42 0.5 next 0
-mos M3 nfet_01v8 3 0.15 next 0
-mos DN2 nfet_01v8 0.42 0.15 next 0
-set nfet_end $cursor
+mos DN1 nfet_01v8 0.42 0.25 0 0
+mos M5 nfet_01v8 0.42 0.5 0 0
+mos M3 nfet_01v8 3 0.15 0 0 right
+mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
+mos DN2 nfet_01v8 0.42 0.15 0 0
 set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
 tracks middle $middle 0.7 {pre off gate pre_b}
 set row_p [expr {$middle + 0.7 * 3 + 0.6}]
-set cursor 0
-mos DP1 pfet_01v8 0.42 0.35 next $row_p
-mos M1 pfet_01v8_lvt 2.4 0.35 next $row_p
-mos M4 pfet_01v8 2 0.25 $dev(M3,x) $row_p
-mos DP2 pfet_01v8 0.42 0.15 next $row_p
+mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+mos M4 pfet_01v8 2 0.25 0 $row_p right
+mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
+mos DP2 pfet_01v8 0.42 0.15 0 $row_p
+set right [columns {{DN1 DP1} {M5} {M3 M4} {M2 M1} {DN2 DP2}}]
 set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
 tracks top $top 0.7 {out}
 set rail(top) [expr {$top + 0.7 * 1}]
@@ -434,25 +483,24 @@ foreach name {M1 M2 M3 M4 M5} {
     ring $name
 }
 
-sd M2 left bottom out
-sd_rail M2 right
-gate M2 gate
-sd_jump M5 left middle gate
-sd_rail M5 right
+sd_rail M5 left
+sd_jump M5 right middle gate
 gate M5 off
 sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
-sd_rail M1 left
-sd M1 right top out
-gate M1 gate
+sd M2 left bottom out
+sd_rail M2 right
+gate M2 gate
 sd_jump M4 left middle gate
 sd M4 right top out
 gate M4 pre_b
+sd M1 left top out
+sd_rail M1 right
+gate M1 gate
 
-set x [expr {max($cursor, $nfet_end) + 0.5}]
+set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
 jumper out $x {bottom top}
-set right [expr {$x + 1.3}]
 
 set left [coupling 5]
 rails $left $right
@@ -465,24 +513,9 @@ pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
 select top cell
 gds write $out_dir/rx_amp_stage.gds
+set sd_via 100
 
 # rx_amp_stage1
-
-# Move a placed device sideways, keeping its recorded geometry in step.
-proc shift {name dx} {
-    global dev
-    select cell $name
-    lassign [box values] x0 y0
-    move to [on_grid [expr {$x0 + $dx}]] [on_grid $y0]
-    select clear
-    foreach key {x left right} {
-        set dev($name,$key) [expr {$dev($name,$key) + $dx}]
-    }
-    foreach key {pad ring} {
-        lassign $dev($name,$key) x0 y0 x1 y1
-        set dev($name,$key) [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
-    }
-}
 
 # Gate stays on the middle track. The drains on it (M5, M3, M4) reach that track on metal3
 # from their own stripes, so gate runs beside neither out nor skew: 6 fF from gate to out in
