@@ -330,18 +330,19 @@ proc pin_rail {name side x} {
 }
 
 # coupling capacitor left of the rows: top plate up to the gate track, bottom plate on a
-# metal3 tab below it, which carries the in pin
+# metal3 tab on its left, which carries the in pin
 proc coupling {w} {
     global dev track
     set plate [expr {$w + 0.4}]
     set y1 [expr {$track(middle,gate) - 1.8}]
     set x1 -1.5
     mim C1 $w $w [expr {$x1 - $plate - 1.66}] [expr {$y1 - $plate}]
+    set dev(C1,x) [expr {$dev(C1,x) + $w / 2.0 - 0.8}]
     mim_top C1 middle gate
     lassign $dev(C1,plate) x0 y0
-    rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.5}] [expr {$y0 - 1.0}]
-    pin in metal3 [expr {$x0 + 0.5}] [expr {$y0 - 1.0}] [expr {$x0 + 1.5}] [expr {$y0 - 0.5}]
-    return $x0
+    rect metal3 [expr {$x0 - 1.0}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.5}]
+    pin in metal3 [expr {$x0 - 1.0}] [expr {$y0 + 0.5}] [expr {$x0 - 0.5}] [expr {$y0 + 1.5}]
+    return [expr {$x0 - 1.0}]
 }
 
 proc clear_cell {} {
@@ -366,6 +367,7 @@ proc row_top {names} {
 # row (dummy, pull-up M3, output M5, dummy). The hold capacitor sits to the left.
 clear_cell
 load rx_envelope
+set sd_via 1
 
 tracks bottom -0.6 -0.7 {in shape det hold}
 set rail(bottom) -3.4
@@ -417,37 +419,42 @@ sd_rail M5 left
 sd M5 right top det
 gate M5 shape
 
-set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper in $x {bottom middle}
-jumper shape [expr {$x + 0.8}] {bottom middle top}
-jumper det [expr {$x + 1.6}] {bottom top}
-set right [expr {$x + 2.1}]
+# Each jumper stands in the gap beside its own devices, which keeps in, shape and det short.
+set x_in [expr {$dev(M1,x) - $dev(M1,width) / 2.0 - $gap / 2.0}]
+set x_shape [expr {$dev(M4,x) + $dev(M4,width) / 2.0 + $gap / 2.0}]
+set x_det [expr {$dev(M6,x) + $dev(M6,width) / 2.0 + $gap / 2.0}]
+jumper in $x_in {bottom middle}
+jumper shape $x_shape {bottom middle top}
+jumper det $x_det {bottom top}
+set right [expr {max($cursor, $nfet_end)}]
 
 # The hold node is kept short because every femtofarad on it divides the pulse's charge.
 # Its jumper drops onto the gate contact of M3, which lies between M1 and M2.
 jumper hold $dev(M3,x) {bottom middle}
 
 # hold capacitor, bottom plate down to the ground rail
-mim C1 2.5 2.5 -6.0 0.5
+mim C1 2.5 2.5 -4.5 0.5
+set dev(C1,x) [expr {$dev(C1,x) + 0.6}]
 mim_top C1 middle hold
 lassign $dev(C1,plate) x0 y0 x1 y1
 rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.0}] $rail(bottom)
 via2 [expr {$x0 + 0.75}] $rail(bottom)
 via1 [expr {$x0 + 0.75}] $rail(bottom)
 
-rails -6.5 $right
+rails -5.0 $right
 draw_tracks
-pin vdd metal1 -6.5 [expr {$rail(top) - 0.3}] -5.5 [expr {$rail(top) + 0.3}]
-pin vss metal1 -6.5 [expr {$rail(bottom) - 0.3}] -5.5 [expr {$rail(bottom) + 0.3}]
-pin in metal2 [expr {$x - 0.15}] [expr {$track(middle,in) - 0.15}] [expr {$x + 0.15}] [expr {$track(middle,in) + 0.15}]
+pin vdd metal1 -5.0 [expr {$rail(top) - 0.3}] -4.0 [expr {$rail(top) + 0.3}]
+pin vss metal1 -5.0 [expr {$rail(bottom) - 0.3}] -4.0 [expr {$rail(bottom) + 0.3}]
+pin_track in middle in $x_in
 pin rst metal2 [expr {$dev(M2,x) - 0.15}] [expr {$track(middle,rst) - 0.15}] [expr {$dev(M2,x) + 0.15}] [expr {$track(middle,rst) + 0.15}]
-pin det metal2 [expr {$x + 1.45}] [expr {$track(top,det) - 0.15}] [expr {$x + 1.75}] [expr {$track(top,det) + 0.15}]
+pin_track det top det $x_det
 select top cell
 gds write $out_dir/rx_envelope.gds
+set sd_via 100
 
 # rx_amp_stage
 
-# Columns of DN1/DP1, M5, M3/M4, M2/M1 and DN2/DP2. Every femtofarad on gate or out of this
+# Columns of DN1, M5/DP1, M3/M4, M2/M1 and DN2/DP2, with off and pre on one track. Every femtofarad on gate or out of this
 # stage slows the chain behind stage 1 and costs the smallest wavelet, so out is one short jumper
 # between the switch and the inverter, and gate keeps away from out and from the ring metal. The
 # transmission gate's nfet M3 and pfet M4 are mirrored about the channel with gate on their left
@@ -465,13 +472,15 @@ mos M3 nfet_01v8 3 0.15 0 0 right
 mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
 mos DN2 nfet_01v8 0.42 0.15 0 0
 set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
-tracks middle $middle 0.7 {pre off gate pre_b}
-set row_p [expr {$middle + 0.7 * 3 + 0.6}]
+tracks middle $middle 0.7 {pre gate pre_b}
+set track(middle,off) $track(middle,pre)
+set track(middle,off,span) {}
+set row_p [expr {$middle + 0.7 * 2 + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
 mos M4 pfet_01v8 2 0.25 0 $row_p right
 mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
 mos DP2 pfet_01v8 0.42 0.15 0 $row_p
-set right [columns {{DN1 DP1} {M5} {M3 M4} {M2 M1} {DN2 DP2}}]
+set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {DN2 DP2}}]
 set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
 tracks top $top 0.7 {out}
 set rail(top) [expr {$top + 0.7 * 1}]
@@ -529,10 +538,13 @@ load rx_amp_stage1
 tracks bottom -0.6 -0.7 {out skew}
 set rail(bottom) -2.1
 set cursor 0
+set sd_via 1
 mos DN1 nfet_01v8 0.42 0.15 next 0
-mos M5 nfet_01v8 0.42 0.5 next 0
-mos M3 nfet_01v8 0.84 0.15 next 0
+mos M5 nfet_01v8 0.42 0.5 next 0 right
+mos M3 nfet_01v8 0.84 0.15 next 0 right
+set sd_via 100
 mos M2 nfet_01v8_lvt 2.6 0.15 next 0
+set sd_via 1
 mos M7 nfet_01v8 0.42 1 next 0
 mos DN2 nfet_01v8 0.42 0.15 next 0
 set nfet_end $cursor
@@ -547,11 +559,14 @@ array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
 set cursor 0
 mos DP1 pfet_01v8 0.42 0.35 next $row_p
-mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
+mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p right
 mos M8 pfet_01v8 1.65 1 next $row_p
+set sd_via 100
 mos M1 pfet_01v8_lvt 8 0.35 next $row_p
+set sd_via 1
 mos M6 pfet_01v8 0.42 0.5 next $row_p
 mos DP2 pfet_01v8 0.42 0.15 next $row_p
+set sd_via 100
 
 # line up the out stripes of M1 and M2 by moving whichever row is behind
 set dx [expr {$dev(M2,right) - $dev(M1,right)}]
