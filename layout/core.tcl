@@ -63,7 +63,7 @@ proc mos {name type w l cx bottom {ring_side left}} {
     } else {
         set options {topc 0 botc 1}
     }
-    lappend options viasrc $sd_via viadrn $sd_via
+    lappend options viasrc [lindex $sd_via 0] viadrn [lindex $sd_via end]
     if {$ring_side eq "left"} {
         lappend options viagl 100
     } else {
@@ -135,7 +135,8 @@ proc shift {name dx} {
 }
 
 # Place devices in columns from left to right, one gap apart. The devices of one column, one
-# in each row, share their centre.
+# in each row, share their centre. Magic refuses a cell drawn on top of an identical one, so
+# two like devices of one row are first drawn apart.
 proc columns {list} {
     global dev gap
     set cursor 0
@@ -469,7 +470,9 @@ set rail(bottom) -1.4
 mos DN1 nfet_01v8 0.42 0.25 0 0
 mos M5 nfet_01v8 0.42 0.5 0 0
 mos M3 nfet_01v8 3 0.15 0 0 right
+set sd_via {1 100}
 mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
+set sd_via 1
 mos DN2 nfet_01v8 0.42 0.15 0 0
 set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
 tracks middle $middle 0.7 {pre gate pre_b}
@@ -478,7 +481,9 @@ set track(middle,off,span) {}
 set row_p [expr {$middle + 0.7 * 2 + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
 mos M4 pfet_01v8 2 0.25 0 $row_p right
+set sd_via {1 100}
 mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
+set sd_via 1
 mos DP2 pfet_01v8 0.42 0.15 0 $row_p
 set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {DN2 DP2}}]
 set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
@@ -526,28 +531,28 @@ set sd_via 100
 
 # rx_amp_stage1
 
-# Gate stays on the middle track. The drains on it (M5, M3, M4) reach that track on metal3
-# from their own stripes, so gate runs beside neither out nor skew: 6 fF from gate to out in
-# the first layout acted as a Miller capacitance and cost the rising wavelet at ss_cold.
-# Out is kept short for stage 1's output pole. M2 and M1 have their out stripes at one x on
-# their right, beyond the end of the gate track, and a metal3 jumper there joins them. The
-# skew capacitor M8 stands next to M1, in its own well and with the same orientation.
+# Columns of DN1, M5/DP1, M3/M4, M2/M1, M8, M7/M6 and DN2/DP2, drawn like the middle stage: out
+# is one short jumper between the switch and the inverter, whose out stripes face each other,
+# and gate reaches the drains of M5, M3 and M4 on metal3 from their own stripes. Gate runs
+# beside neither out nor skew, because 6 fF from gate to out in the first layout acted as a
+# Miller capacitance. The skew capacitor M8 stands right of M1 in its own well, with its gate
+# contact on the gate track, and M7 sits under M6 so that their pre_b contacts share one x.
+# The inverter keeps full vias on its source stripes, since only the drain side can take the
+# series resistance of a local-interconnect stripe without losing gain.
 clear_cell
 load rx_amp_stage1
 
 tracks bottom -0.6 -0.7 {out skew}
 set rail(bottom) -2.1
-set cursor 0
 set sd_via 1
-mos DN1 nfet_01v8 0.42 0.15 next 0
-mos M5 nfet_01v8 0.42 0.5 next 0 right
-mos M3 nfet_01v8 0.84 0.15 next 0 right
-set sd_via 100
-mos M2 nfet_01v8_lvt 2.6 0.15 next 0
+mos DN1 nfet_01v8 0.42 0.15 0 0
+mos M5 nfet_01v8 0.42 0.5 0 0 right
+mos M3 nfet_01v8 0.84 0.15 0 0 right
+set sd_via {1 100}
+mos M2 nfet_01v8_lvt 2.6 0.15 0 0 right
 set sd_via 1
-mos M7 nfet_01v8 0.42 1 next 0
-mos DN2 nfet_01v8 0.42 0.15 next 0
-set nfet_end $cursor
+mos M7 nfet_01v8 0.42 1 0 0
+mos DN2 nfet_01v8 0.42 0.15 50 0
 
 # pre_b steps at release, so it keeps a wider space from gate than the static off does
 set middle [expr {[row_top {DN1 M5 M3 M2 M7 DN2}] + 0.6}]
@@ -557,39 +562,16 @@ set track(middle,pre_b) $track(middle_b,pre_b)
 set track(middle,pre_b,span) {}
 array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
-set cursor 0
-mos DP1 pfet_01v8 0.42 0.35 next $row_p
-mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p right
-mos M8 pfet_01v8 1.65 1 next $row_p
-set sd_via 100
-mos M1 pfet_01v8_lvt 8 0.35 next $row_p
+mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+mos M4 pfet_01v8 0.84 0.15 0 $row_p right
+mos M8 pfet_01v8 1.65 1 0 $row_p
+set sd_via {1 100}
+mos M1 pfet_01v8_lvt 8 0.35 0 $row_p right
 set sd_via 1
-mos M6 pfet_01v8 0.42 0.5 next $row_p
-mos DP2 pfet_01v8 0.42 0.15 next $row_p
+mos M6 pfet_01v8 0.42 0.5 0 $row_p
+mos DP2 pfet_01v8 0.42 0.15 50 $row_p
 set sd_via 100
-
-# line up the out stripes of M1 and M2 by moving whichever row is behind
-set dx [expr {$dev(M2,right) - $dev(M1,right)}]
-if {$dx > 0} {
-    foreach name {M1 M6 DP2} {
-        shift $name $dx
-    }
-    set cursor [expr {$cursor + $dx}]
-} else {
-    foreach name {M2 M7 DN2} {
-        shift $name [expr {-$dx}]
-    }
-    set nfet_end [expr {$nfet_end - $dx}]
-}
-
-# M7 goes under M6, so their pre_b contacts share one x and cross no gate wiring
-set dx [expr {$dev(M6,x) - $dev(M7,x)}]
-if {$dx > 0} {
-    foreach name {M7 DN2} {
-        shift $name $dx
-    }
-    set nfet_end [expr {$nfet_end + $dx}]
-}
+set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {M8} {M7 M6} {DN2 DP2}}]
 
 set top [expr {[row_top {DP1 M4 M8 M1 M6 DP2}] + 0.6}]
 tracks top $top 0.7 {out skew}
@@ -609,8 +591,8 @@ gate M5 off
 sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
-sd_rail M2 left
-sd M2 right bottom out
+sd M2 left bottom out
+sd_rail M2 right
 gate M2 gate
 sd M7 left bottom skew
 sd_rail M7 right
@@ -618,8 +600,8 @@ gate M7 pre_b
 sd_jump M4 left middle gate
 sd M4 right top out
 gate M4 pre_b
-sd_rail M1 left
-sd M1 right top out
+sd M1 left top out
+sd_rail M1 right
 gate M1 gate
 sd M8 left top skew
 sd M8 right top skew
@@ -628,17 +610,17 @@ sd_rail M6 left
 sd M6 right top skew
 gate M6 pre_b
 
-jumper out [expr {$dev(M2,right) + 0.6}] {bottom top}
-set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper skew $x {bottom top}
-set right [expr {$x + 0.5}]
+set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
+jumper out $x {bottom top}
+set x_skew [expr {$dev(M7,x) + max($dev(M7,width), $dev(M6,width)) / 2.0 + $gap / 2.0}]
+jumper skew $x_skew {bottom top}
 
 set left [coupling 16]
 rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $dev(M1,right)
+pin_track out top out $x
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
