@@ -469,7 +469,7 @@ tracks bottom -0.6 -0.7 {out}
 set rail(bottom) -1.4
 mos DN1 nfet_01v8 0.42 0.25 0 0
 mos M5 nfet_01v8 0.42 0.5 0 0
-mos M3 nfet_01v8 3 0.15 0 0 right
+mos M3 nfet_01v8 3 0.15 0 0
 set sd_via {1 100}
 mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
 set sd_via 1
@@ -480,7 +480,7 @@ set track(middle,off) $track(middle,pre)
 set track(middle,off,span) {}
 set row_p [expr {$middle + 0.7 * 2 + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
-mos M4 pfet_01v8 2 0.25 0 $row_p right
+mos M4 pfet_01v8 2 0.25 0 $row_p
 set sd_via {1 100}
 mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
 set sd_via 1
@@ -547,7 +547,7 @@ set rail(bottom) -2.1
 set sd_via 1
 mos DN1 nfet_01v8 0.42 0.15 0 0
 mos M5 nfet_01v8 0.42 0.5 0 0 right
-mos M3 nfet_01v8 0.84 0.15 0 0 right
+mos M3 nfet_01v8 0.84 0.15 0 0
 set sd_via {1 100}
 mos M2 nfet_01v8_lvt 2.6 0.15 0 0 right
 set sd_via 1
@@ -563,7 +563,7 @@ set track(middle,pre_b,span) {}
 array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
-mos M4 pfet_01v8 0.84 0.15 0 $row_p right
+mos M4 pfet_01v8 0.84 0.15 0 $row_p
 mos M8 pfet_01v8 1.65 1 0 $row_p
 set sd_via {1 100}
 mos M1 pfet_01v8_lvt 8 0.35 0 $row_p right
