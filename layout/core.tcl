@@ -63,7 +63,7 @@ proc mos {name type w l cx bottom {ring_side left}} {
     } else {
         set options {topc 0 botc 1}
     }
-    lappend options viasrc [lindex $sd_via 0] viadrn [lindex $sd_via end]
+    lappend options viadrn [lindex $sd_via 0] viasrc [lindex $sd_via end]
     if {$ring_side eq "left"} {
         lappend options viagl 100
     } else {
@@ -103,6 +103,8 @@ proc mos {name type w l cx bottom {ring_side left}} {
         set ring_half [expr {$half_height - 0.29}]
     }
     set dev($name,nmos) $nmos
+    set dev($name,via,left) [lindex $sd_via 0]
+    set dev($name,via,right) [lindex $sd_via end]
     set dev($name,width) $width
     set dev($name,left) [expr {$cx - $stripe}]
     set dev($name,right) [expr {$cx + $stripe}]
@@ -193,12 +195,17 @@ proc stripe_x {name side} {
     return $dev($name,right)
 }
 
-# source or drain stripe to a track
+# source or drain stripe to a track, from its via at the centre or at one end
 proc sd {name side region net} {
     global dev track
     set x [stripe_x $name $side]
     set y $track($region,$net)
-    rect metal1 [expr {$x - 0.115}] [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}] [expr {$x + 0.115}] $y
+    switch -glob -- $dev($name,via,$side) {
+        +* {set y0 [expr {$dev($name,s0) + 0.3}]}
+        -* {set y0 [expr {$dev($name,s1) - 0.3}]}
+        default {set y0 [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]}
+    }
+    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y
     via1 $x $y
     touch $region $net $x
 }
@@ -469,8 +476,9 @@ tracks bottom -0.6 -0.7 {out}
 set rail(bottom) -1.4
 mos DN1 nfet_01v8 0.42 0.25 0 0
 mos M5 nfet_01v8 0.42 0.5 0 0
+set sd_via {1 +1}
 mos M3 nfet_01v8 3 0.15 0 0
-set sd_via {1 100}
+set sd_via {+1 100}
 mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
 set sd_via 1
 mos DN2 nfet_01v8 0.42 0.15 0 0
@@ -480,8 +488,9 @@ set track(middle,off) $track(middle,pre)
 set track(middle,off,span) {}
 set row_p [expr {$middle + 0.7 * 2 + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+set sd_via {1 -1}
 mos M4 pfet_01v8 2 0.25 0 $row_p
-set sd_via {1 100}
+set sd_via {-1 100}
 mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
 set sd_via 1
 mos DP2 pfet_01v8 0.42 0.15 0 $row_p
@@ -547,8 +556,9 @@ set rail(bottom) -2.1
 set sd_via 1
 mos DN1 nfet_01v8 0.42 0.15 0 0
 mos M5 nfet_01v8 0.42 0.5 0 0 right
+set sd_via {1 +1}
 mos M3 nfet_01v8 0.84 0.15 0 0
-set sd_via {1 100}
+set sd_via {+1 100}
 mos M2 nfet_01v8_lvt 2.6 0.15 0 0 right
 set sd_via 1
 mos M7 nfet_01v8 0.42 1 0 0
@@ -563,9 +573,11 @@ set track(middle,pre_b,span) {}
 array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+set sd_via {1 -1}
 mos M4 pfet_01v8 0.84 0.15 0 $row_p
+set sd_via 1
 mos M8 pfet_01v8 1.65 1 0 $row_p
-set sd_via {1 100}
+set sd_via {-1 100}
 mos M1 pfet_01v8_lvt 8 0.35 0 $row_p right
 set sd_via 1
 mos M6 pfet_01v8 0.42 0.5 0 $row_p
