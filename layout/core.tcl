@@ -47,10 +47,15 @@ proc via3 {x y} {
 
 # Transistors
 
-# Every transistor is one finger in its own guard ring, with the ring's metal on its left side.
-# An nfet has its gate contact on top and a pfet at the bottom, so that both face the channel
-# between the rows. The offsets below are those of the kit's generator for these options.
-# A centre of "next" puts the cell one gap to the right of the previous one.
+# Every transistor is one finger in its own guard ring, with the ring's metal on its left side
+# unless asked for on the right. An nfet has its gate contact on top and a pfet at the bottom,
+# so that both face the channel between the rows. The offsets below are those of the kit's
+# generator for these options. A centre of "next" puts the cell one gap to the right of the
+# previous one.
+# sd_via gives the via coverage of the left and right stripes in percent, as the generator takes
+# it for drain and source. A stripe at 1 carries one via at its centre, or at its south (+1) or
+# north (-1) end, so that its metal1 runs beside no other stripe of the device. The generator
+# puts the drain on the left of a single finger.
 set cursor 0
 set gap 1.5
 set sd_via 100
@@ -277,7 +282,11 @@ proc jumper {net x regions} {
 proc sd_jump {name side region net} {
     global dev track
     set x [stripe_x $name $side]
-    set y [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]
+    switch -glob -- $dev($name,via,$side) {
+        +* {set y [expr {$dev($name,s0) + 0.1}]}
+        -* {set y [expr {$dev($name,s1) - 0.1}]}
+        default {set y [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]}
+    }
     set y_track $track($region,$net)
     via1 $x $y
     via2 $x $y
@@ -462,12 +471,14 @@ set sd_via 100
 
 # rx_amp_stage
 
-# Columns of DN1, M5/DP1, M3/M4, M2/M1 and DN2/DP2, with off and pre on one track. Every femtofarad on gate or out of this
-# stage slows the chain behind stage 1 and costs the smallest wavelet, so out is one short jumper
-# between the switch and the inverter, and gate keeps away from out and from the ring metal. The
-# transmission gate's nfet M3 and pfet M4 are mirrored about the channel with gate on their left
-# stripes and out on their right, so that their charge injection cancels. Their rings and the
-# inverter's have their metal on the right, beside out or a rail rather than gate.
+# Columns of DN1, M5/DP1, M3/M4, M2/M1 and DN2/DP2, with off and pre on one track. Every
+# femtofarad on gate or out of this stage slows the chain behind stage 1 and costs the smallest
+# wavelet, so out is one short jumper between the switch and the inverter, whose out stripes
+# face each other, and gate crosses out only once. The pfets take out at the channel end of
+# their stripes, where the stripes of one row line up, so the jumper spans no pfet. The
+# transmission gate's nfet M3 and pfet M4 are mirrored about the channel with gate on their
+# left stripes and out on their right, so that their charge injection cancels. The inverter's
+# ring metal stands beside its source, which keeps its full vias.
 clear_cell
 load rx_amp_stage
 set sd_via 1
@@ -488,16 +499,15 @@ set track(middle,off) $track(middle,pre)
 set track(middle,off,span) {}
 set row_p [expr {$middle + 0.7 * 2 + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
-set sd_via {1 -1}
+set sd_via {1 +1}
 mos M4 pfet_01v8 2 0.25 0 $row_p
-set sd_via {-1 100}
+set sd_via {+1 100}
 mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
 set sd_via 1
 mos DP2 pfet_01v8 0.42 0.15 0 $row_p
 set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {DN2 DP2}}]
-set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
-tracks top $top 0.7 {out}
-set rail(top) [expr {$top + 0.7 * 1}]
+set rail(top) [expr {[row_top {DP1 M1 M4 DP2}] + 0.7}]
+tracks pfet_end [expr {$dev(M1,s0) + 0.17}] 0 {out}
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -516,21 +526,21 @@ sd M2 left bottom out
 sd_rail M2 right
 gate M2 gate
 sd_jump M4 left middle gate
-sd M4 right top out
+sd M4 right pfet_end out
 gate M4 pre_b
-sd M1 left top out
+sd M1 left pfet_end out
 sd_rail M1 right
 gate M1 gate
 
 set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
-jumper out $x {bottom top}
+jumper out $x {bottom pfet_end}
 
 set left [coupling 5]
 rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $x
+pin_track out bottom out $x
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
@@ -540,14 +550,15 @@ set sd_via 100
 
 # rx_amp_stage1
 
-# Columns of DN1, M5/DP1, M3/M4, M2/M1, M8, M7/M6 and DN2/DP2, drawn like the middle stage: out
+# Columns of DN1, M5/DP1, M3/M4, M2/M1, M8, M7/M6 and DN2/DP2, drawn like the middle stage. Out
 # is one short jumper between the switch and the inverter, whose out stripes face each other,
-# and gate reaches the drains of M5, M3 and M4 on metal3 from their own stripes. Gate runs
-# beside neither out nor skew, because 6 fF from gate to out in the first layout acted as a
-# Miller capacitance. The skew capacitor M8 stands right of M1 in its own well, with its gate
-# contact on the gate track, and M7 sits under M6 so that their pre_b contacts share one x.
-# The inverter keeps full vias on its source stripes, since only the drain side can take the
-# series resistance of a local-interconnect stripe without losing gain.
+# and it meets the pfets at the channel end of their stripes rather than above the 8 um of M1.
+# Gate reaches the drains of M5, M3 and M4 on metal3 from their own stripes and runs beside
+# neither out nor skew, because 6 fF from gate to out in the first layout acted as a Miller
+# capacitance. The skew capacitor M8 stands right of M1 in its own well, with its gate contact
+# on the gate track, and M7 sits under M6 so that their pre_b contacts share one x. The inverter
+# keeps full vias on its source stripes, since only the drain side can take the series
+# resistance of a local-interconnect stripe without losing gain.
 clear_cell
 load rx_amp_stage1
 
@@ -573,11 +584,11 @@ set track(middle,pre_b,span) {}
 array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
 mos DP1 pfet_01v8 0.42 0.35 0 $row_p
-set sd_via {1 -1}
+set sd_via {-1 +1}
 mos M4 pfet_01v8 0.84 0.15 0 $row_p
 set sd_via 1
 mos M8 pfet_01v8 1.65 1 0 $row_p
-set sd_via {-1 100}
+set sd_via {+1 100}
 mos M1 pfet_01v8_lvt 8 0.35 0 $row_p right
 set sd_via 1
 mos M6 pfet_01v8 0.42 0.5 0 $row_p
@@ -586,8 +597,9 @@ set sd_via 100
 set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {M8} {M7 M6} {DN2 DP2}}]
 
 set top [expr {[row_top {DP1 M4 M8 M1 M6 DP2}] + 0.6}]
-tracks top $top 0.7 {out skew}
-set rail(top) [expr {$top + 0.7 * 2}]
+tracks top $top 0.7 {skew}
+set rail(top) [expr {$top + 0.7}]
+tracks pfet_end [expr {$dev(M1,s0) + 0.17}] 0 {out}
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -610,9 +622,9 @@ sd M7 left bottom skew
 sd_rail M7 right
 gate M7 pre_b
 sd_jump M4 left middle gate
-sd M4 right top out
+sd M4 right pfet_end out
 gate M4 pre_b
-sd M1 left top out
+sd M1 left pfet_end out
 sd_rail M1 right
 gate M1 gate
 sd M8 left top skew
@@ -623,7 +635,7 @@ sd M6 right top skew
 gate M6 pre_b
 
 set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
-jumper out $x {bottom top}
+jumper out $x {bottom pfet_end}
 set x_skew [expr {$dev(M7,x) + max($dev(M7,width), $dev(M6,width)) / 2.0 + $gap / 2.0}]
 jumper skew $x_skew {bottom top}
 
@@ -632,7 +644,7 @@ rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $x
+pin_track out bottom out $x
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
