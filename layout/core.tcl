@@ -352,14 +352,14 @@ proc coupling {w} {
     global dev track
     set plate [expr {$w + 0.4}]
     set y1 [expr {$track(middle,gate) - 1.8}]
-    set x1 -1.5
+    set x1 0
     mim C1 $w $w [expr {$x1 - $plate - 1.66}] [expr {$y1 - $plate}]
     set dev(C1,x) [expr {$dev(C1,x) + $w / 2.0 - 0.8}]
     mim_top C1 middle gate
     lassign $dev(C1,plate) x0 y0
-    rect metal3 [expr {$x0 - 1.0}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.5}]
-    pin in metal3 [expr {$x0 - 1.0}] [expr {$y0 + 0.5}] [expr {$x0 - 0.5}] [expr {$y0 + 1.5}]
-    return [expr {$x0 - 1.0}]
+    rect metal3 [expr {$x0 - 0.5}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.0}]
+    pin in metal3 [expr {$x0 - 0.5}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.0}]
+    return [expr {$x0 - 0.5}]
 }
 
 proc clear_cell {} {
