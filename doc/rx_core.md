@@ -68,9 +68,9 @@ The three leaf cells are drawn by `layout/core.tcl` in Magic with the kit's tran
 
 | Cell | nfet row, left to right | pfet row, left to right | Capacitor | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
-| rx_envelope | dummy, M1 rectifier, M2 reset, M4 shaping, M6 output, dummy | dummy, M3 pull-up, M5 output, dummy | 2.5 um hold MIM on the left | 498.0 | 33.9 |
-| rx_amp_stage | dummy, M2 inverter, M5 off, M3 switch, dummy | dummy, M1 inverter, M4 switch, dummy | 5 um coupling MIM on the left | 494.0 | 32.8 |
-| rx_amp_stage1 | dummy, M5 off, M3 switch, M2 inverter, M7 skew driver, dummy | dummy, M4 switch, M8 skew capacitor, M1 inverter, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1593.4 | 77.3 |
+| rx_envelope | dummy, M1 rectifier, M2 reset, M4 shaping, M6 output, dummy | dummy, M3 pull-up, M5 output, dummy | 2.5 um hold MIM on the left | 431.6 | 25.7 |
+| rx_amp_stage | dummy, M5 off, M3 switch, M2 inverter, dummy | dummy (above M5), M4 switch, M1 inverter, dummy | 5 um coupling MIM on the left | 377.7 | 22.6 |
+| rx_amp_stage1 | dummy, M5 off, M3 switch, M2 inverter, M7 skew driver, dummy | dummy (above M5), M4 switch, M1 inverter, M8 skew capacitor, M6 skew driver, dummy | 16 um coupling MIM on the left, reaching below the rows | 1448.8 | 69.4 |
 
 Area and wiring capacitance are the figures CELL.area_um2 and CELL.wiring_fF of the runs below.
 
@@ -81,7 +81,7 @@ The matching follows what the precharge cannot cancel:
 - Each coupling MIM has its top plate (metal4) on the gate track and its bottom plate (metal3) on in, where a metal3 tab carries the in pin. The hold MIM of the detector has its top plate on hold and its bottom plate strapped to vss.
 - A dummy transistor ends each row on both sides. Its gate, source, drain and ring are all on that row's rail, and LVS drops it as a shorted device.
 
-Stage 1's gate is kept on the middle track alone. The drains on it (M5, M3 and M4) reach that track on short metal3 jumpers that rise from their own source and drain stripes, so gate runs beside neither out nor skew. The out stripes of M2 and M1 are lined up at one x on the right of the two devices, past the end of the gate track, and a metal3 jumper there joins the out tracks above and below the rows, while the skew jumper stands alone at the right edge. Magic extracts 0.80 fF from gate to out, 0.63 fF from gate to skew and 9.2 fF of wiring on out. The first layout ran gate between out and skew on every track and had 6.2 fF and 5.0 fF there (see the design note "Stage 1 gate coupled to out and skew in the first layout").
+Both stages are placed in columns whose devices share their centre: the switch M3/M4, then the inverter M2/M1, with the out stripes of the two facing each other. One metal3 jumper between the two columns joins them, reaching the nfets on a short track below their row and the pfets at the channel end of their stripes. Gate stays on the middle track, crosses out only at that jumper, and reaches the drains of M5, M3 and M4 on short metal3 jumpers from their own stripes. Stripes on signal nets carry a single via (at the centre or at the end nearest their track) instead of the generator's full row of vias, and the guard ring's metal stands beside the inverter's source or the switch's gate-side stripe. The inverters keep full vias on their source stripes. In stage 1 Magic extracts 0.89 fF from gate to out, 0.61 fF from gate to skew and 3.2 fF from out to the supplies. The first layout ran gate between out and skew on every track and had 6.2 fF and 5.0 fF there (see the design note "Stage 1 gate coupled to out and skew in the first layout", which also follows the middle stage's wiring).
 
 The hold node of the detector is kept short and away from in, because every femtofarad on it divides the charge of one pulse (see the design note "Envelope hold node coupled to its input in the first layout").
 
@@ -89,22 +89,23 @@ Each cell has a configuration of kind analog with its one locked row, judged on 
 
 | Row | Cell | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
-| loop_ringing | rx_amp_stage1 | 0.0006 | 0.0034 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
-| loop_ringing | rx_amp_stage | 0.025 | 0.034 | 0.009 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
-| detect_time (ns) | rx_envelope | 0.40 | 1.81 | 0.24 | 10 max | `signoff run signoff/rx_envelope.toml` |
+| loop_ringing | rx_amp_stage1 | 0.0001 | 0.0035 | 0.0000 | 0.1 max | `signoff run signoff/rx_amp_stage1.toml` |
+| loop_ringing | rx_amp_stage | 0.030 | 0.031 | 0.009 | 0.1 max | `signoff run signoff/rx_amp_stage.toml` |
+| detect_time (ns) | rx_envelope | 0.31 | 0.83 | 0.18 | 10 max | `signoff run signoff/rx_envelope.toml` |
 
 With its wide switch the middle stage settles like a single pole at every corner, so its first swing is small (1.1 mV at tt, 9.2 mV at ss_cold, 0.7 mV at ff_hot) and there is hardly a second one. stage_loop drives the middle stage from a real shorted stage 1 with the step in series, because a shorted stage is not a resistor. Its output impedance is 520 ohm at DC at tt but 2 to 3 kohm between 100 MHz and 1 GHz, and near 10 kohm at ss_cold, where the loop rings. With the 1 kohm source that the bench used before, the same sizes give 0.12 at ss_cold on the schematic. The precharge bench on the extracted stages (run through a copy of the models configuration with layout keys for both stage cells) gives a phase margin of 67.6, 61.7 and 68.7 degrees at tt, ss_cold and ff_hot, and the worst stage is stage 3 at ss_cold with a ratio of 0.073. Settling there is 53.7, 38.4 and 58.2 ns. Halving the time step of stage_loop at tt moved no ringing figure, and halving that of envelope_pulse at ss_cold moved detect_ns by 0.005 ns.
 
-On the extracted core, with all three cells simulated from their layout and the middle stage's gate also moved onto its own track (1.17 fF from gate to out), stage 1 gives these figures (signoff sim of wavelet, skew and precharge at commit aad6cbe, nominal unless a sample count is given):
+On the extracted core, with all three cells simulated from their layout in the column drawing, stage 1 gives these figures (signoff sim of wavelet, skew and precharge at commit 3d6965d, nominal unless a sample count is given):
 
 | Figure | tt | ss_cold | ff_hot | Target | Run |
 |---|---|---|---|---|---|
-| static skew (mV) | 21.8 | 17.9 worst of 20 | 27.1 | 17 to 36 | skew |
-| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 59.6 / 42.5 | 81.1 / 58.1 | 57.7 / 41.0 | 70 max | wavelet |
-| det delay after a 100 mV wavelet, rising / falling (ns) | 1.2 / 1.9 | 3.6 / 2.7 | 0.9 / 1.6 | 10 max | wavelet |
-| phase margin from the stages' ringing (deg) | 67.1 | 61.1 | 68.4 | 60 min | precharge |
+| static skew (mV) | 22.0 | 18.1 | 27.3 | 17 to 36 | skew |
+| smallest wavelet that fires det within 10 ns, rising / falling (mV) | 52.1 / 36.9 | 67.7 / 48.0 | 52.5 / 37.3 | 70 max | wavelet |
+| the same, worst of 20 samples, rising (mV) | | 69.9 | | 70 max | wavelet |
+| det delay after a 100 mV wavelet, rising / falling (ns) | 1.0 / 1.7 | 2.1 / 2.4 | 0.8 / 1.4 | 10 max | wavelet |
+| phase margin from the stages' ringing (deg) | 67.1 | 62.1 | 68.6 | 60 min | precharge |
 
-The packet bench at ss_cold on this core decodes the 100 mV frame with no bit errors and its first bit at 191 ns, with no ripple and with the ripple at both phases. The rising wavelet at ss_cold is still over its 70 mV budget, and the design note on stage 1's gate coupling says where the rest is lost.
+The packet bench at ss_cold on this core decodes the 100 mV frame with no bit errors and its first bit at 191 ns, with no ripple and with the ripple at both phases. The 50 mV stretch frame still loses 20 bits, as before. The rising wavelet at ss_cold meets its 70 mV budget over 20 samples by a single step of the bench's bisection, and the design note on stage 1's gate coupling says where the wiring took it and how each drawing fared.
 
 ## Benches
 
