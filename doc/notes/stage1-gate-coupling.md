@@ -20,7 +20,7 @@ The schematic gives 46.6 mV at ss_cold, so about 35 mV is still lost to the draw
 
 ## Where the rest went, and the column drawing
 
-We traced the remaining loss by simulating the wavelet bench at ss_cold with one cell at a time taken from its extraction and the other two from the schematic (nominal sample, commit aad6cbe). The schematic gives 47.7 mV. Stage 1 alone from its layout gives 52.1 mV, the envelope detector alone 49.2 mV, and the middle stage alone 69.6 mV, so most of the loss sat in the middle stage. Its extracted transistors without the wiring capacitances give 47.3 mV, and the schematic with only those capacitances added gives 70.3 mV. The loss is therefore all wiring, and no single capacitance dominates. Removing one capacitance at a time from the extracted middle stage (both instances) gave these gains:
+We traced the remaining loss by simulating the wavelet bench at ss_cold with one cell at a time taken from its extraction and the other two from the schematic (nominal sample, commit aad6cbe). These runs used the deck that `signoff sim` writes for wavelet, run directly in ngspice with its cells file put together by hand from the extracted and the schematic run. The schematic gives 47.7 mV. Stage 1 alone from its layout gives 52.1 mV, the envelope detector alone 49.2 mV, and the middle stage alone 69.6 mV, so most of the loss sat in the middle stage. Its extracted transistors without the wiring capacitances give 47.3 mV, and the schematic with only those capacitances added gives 70.3 mV. The loss is therefore all wiring, and no single capacitance dominates. Removing one capacitance at a time from the extracted middle stage (both instances, with stage 1 and the detector from the schematic, so starting from 69.6 mV) gave these gains:
 
 | Middle stage capacitance | Extracted at aad6cbe (fF) | Gain when removed (mV) |
 |---|---|---|
@@ -31,7 +31,7 @@ We traced the remaining loss by simulating the wavelet bench at ss_cold with one
 | out to vdda | 1.92 | 1.5 |
 | gate to vdda | 0.86 | 1.1 |
 
-The wavelet is a damped ring near 500 MHz that lasts a few nanoseconds, so at ss_cold the chain works close to its bandwidth. The middle stage's gate and out carry only about 20 fF each, and every femtofarad there lowers both the coupling ratio and the output pole. Gate to out costs the most per femtofarad because it is a Miller capacitance. Stage 1 matters much less, because its gate sits on the 512 fF of its coupling MIM. Only its out node counts (about 1.1 mV per femtofarad), and its gate to skew and gate to pre_b capacitances move the skew, which has to stay above 17 mV anyway. With the middle stage mended, the detector's wiring also showed up (about 6 mV at that point), mostly hold to in (2.4 mV per femtofarad), in to vss and in to shape.
+The wavelet is a damped ring near 500 MHz that lasts a few nanoseconds, so at ss_cold the chain works close to its bandwidth. The middle stage's gate and out carry only about 20 fF each, and every femtofarad there lowers both the coupling ratio and the output pole. Gate to out costs the most per femtofarad because it is a Miller capacitance. Stage 1 matters much less, because its gate sits on the 512 fF of its coupling MIM. Only its out node counts (about 1.1 mV per femtofarad), and its gate to skew and gate to pre_b capacitances move the skew, which has to stay above 17 mV anyway. Once the middle stage was partly mended (an intermediate drawing at 77.7 mV), the same kind of run showed the detector's wiring at about 6 mV, mostly hold to in (2.4 mV per femtofarad), in to vss and in to shape.
 
 Three things in the old drawing made those capacitances:
 
@@ -43,7 +43,7 @@ Three things in the old drawing made those capacitances:
 
 Both stages are now placed in columns, and the devices of one column share their centre. The middle stage has DN1, M5 with DP1 above it, M3/M4, M2/M1 and DN2/DP2. Stage 1 has the same order with M8 and then M7/M6 between the inverter and the last dummies. The switch keeps gate on its left stripes and out on its right, and the inverter takes out on its left stripes, so the out stripes of the switch and the inverter face each other and one jumper between the two columns joins them. The nfets reach that jumper on a short track below their row. The pfets meet it at the channel end of their stripes, where the stripes of one row line up, so out no longer climbs over the pfet row (in stage 1 that is the 8 um of M1). Gate crosses out once, at that jumper. In the middle stage off and pre now share a track, which brings the rows 0.7 um closer.
 
-Every stripe on a signal net now carries a single via, either at its centre or at the end nearest the track it goes to (the generator's via coverage, given per stripe as `sd_via`). The inverters keep full vias on their source stripes, because series resistance there would degenerate the inverter. On the drain side the local-interconnect stripe adds up to about 50 ohm (stage 1's 8 um pfet) in series with a load of about 20 fF, which is far outside our band. The extraction carries no resistance, so none of this is simulated. The envelope detector uses centre vias on every device (at most 2 um wide, about 25 ohm).
+Every stripe on a signal net now carries a single via, either at its centre or at the end nearest the track it goes to (the generator's via coverage, given per stripe as `sd_via`). The inverters keep full vias on their source stripes, because series resistance there would degenerate the inverter. A stripe fed from one via adds the resistance of its local interconnect (12.8 ohm per square, a third of the stripe's length for a stripe fed from one end). That is about 200 ohm on the drain of stage 1's 8 um pfet, whose corner with a 20 fF load lies near 40 GHz, and up to about 75 ohm on each side of the middle stage's 3 um switch nfet, against an on-resistance near a kilohm at ss_cold. The envelope detector uses centre vias on every device (at most 2 um wide, about 25 ohm). Our extraction carries no resistance, so none of this is in the figures below, and the precharge margin in particular should be checked once with parasitics = "rc".
 
 The guard ring's metal now stands beside the inverter's source, and beside the switch's gate-side stripe rather than its out stripe. In the envelope detector the in, shape and det jumpers stand in the gap beside their own devices instead of at the right edge, and the hold MIM moved 1.5 um closer. The coupling MIMs take their top plate at the right of the plate, sit 1.5 um closer to the rows, and carry the in pin on a small tab on their left.
 
