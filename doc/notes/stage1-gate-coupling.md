@@ -43,7 +43,7 @@ Three things in the old drawing made those capacitances:
 
 Both stages are now placed in columns, and the devices of one column share their centre. The middle stage has DN1, M5 with DP1 above it, M3/M4, M2/M1 and DN2/DP2. Stage 1 has the same order with M8 and then M7/M6 between the inverter and the last dummies. The switch keeps gate on its left stripes and out on its right, and the inverter takes out on its left stripes, so the out stripes of the switch and the inverter face each other and one jumper between the two columns joins them. The nfets reach that jumper on a short track below their row. The pfets meet it at the channel end of their stripes, where the stripes of one row line up, so out no longer climbs over the pfet row (in stage 1 that is the 8 um of M1). Gate crosses out once, at that jumper. In the middle stage off and pre now share a track, which brings the rows 0.7 um closer.
 
-Every stripe on a signal net now carries a single via, either at its centre or at the end nearest the track it goes to (the generator's via coverage, given per stripe as `sd_via`). The inverters keep full vias on their source stripes, because series resistance there would degenerate the inverter. A stripe fed from one via adds the resistance of its local interconnect (12.8 ohm per square, a third of the stripe's length for a stripe fed from one end). That is about 200 ohm on the drain of stage 1's 8 um pfet, whose corner with a 20 fF load lies near 40 GHz, and up to about 75 ohm on each side of the middle stage's 3 um switch nfet, against an on-resistance near a kilohm at ss_cold. The envelope detector uses centre vias on every device (at most 2 um wide, about 25 ohm). Our extraction carries no resistance, so none of this is in the figures below, and the precharge margin in particular should be checked once with parasitics = "rc".
+Every stripe on a signal net now carries a single via, either at its centre or at the end nearest the track it goes to (the generator's via coverage, given per stripe as `sd_via`). The inverters keep full vias on their source stripes, because series resistance there would degenerate the inverter. A stripe fed from one via adds the resistance of its local interconnect (12.8 ohm per square, a third of the stripe's length for a stripe fed from one end). That is about 200 ohm on the drain of stage 1's 8 um pfet, whose corner with a 20 fF load lies near 40 GHz, and up to about 75 ohm on each side of the middle stage's 3 um switch nfet, against an on-resistance near a kilohm at ss_cold. The envelope detector uses centre vias on every device (at most 2 um wide, about 25 ohm). Our configuration extracts capacitance only, so none of this is in the figures below. We checked it once with `parasitics = "rc"` on the three cells, in a copy of signoff/beawick.toml under build/ (signoff sim at ss_cold, nominal, commit 3d6965d). The smallest wavelet then reads 69.2 mV instead of 67.7 mV, where the drawing at aad6cbe reads 86.3 mV instead of 81.1 mV, and the precharge phase margin reads 62.4 degrees with 40.3 ns of settling. The resistance thus costs the new drawing less than the old one, but with it the sampled figure at ss_cold would most likely cross 70 mV.
 
 The guard ring's metal now stands beside the inverter's source, and beside the switch's gate-side stripe rather than its out stripe. In the envelope detector the in, shape and det jumpers stand in the gap beside their own devices instead of at the right edge, and the hold MIM moved 1.5 um closer. The coupling MIMs take their top plate at the right of the plate, sit 1.5 um closer to the rows, and carry the in pin on a small tab on their left.
 
