@@ -47,20 +47,32 @@ proc via3 {x y} {
 
 # Transistors
 
-# Every transistor is one finger in its own guard ring, with the ring's metal on its left side.
-# An nfet has its gate contact on top and a pfet at the bottom, so that both face the channel
-# between the rows. The offsets below are those of the kit's generator for these options.
-# A centre of "next" puts the cell one gap to the right of the previous one.
+# Every transistor is one finger in its own guard ring, with the ring's metal on its left side
+# unless asked for on the right. An nfet has its gate contact on top and a pfet at the bottom,
+# so that both face the channel between the rows. The offsets below are those of the kit's
+# generator for these options. A centre of "next" puts the cell one gap to the right of the
+# previous one.
+# sd_via gives the via coverage of the left and right stripes in percent, as the generator takes
+# it for drain and source. A stripe at 1 carries one via at its centre, or at its south (+1) or
+# north (-1) end, so that its metal1 runs beside no other stripe of the device. The generator
+# puts the drain on the left of a single finger.
 set cursor 0
 set gap 1.5
+set sd_via 100
 
-proc mos {name type w l cx bottom} {
-    global dev cursor gap
+proc mos {name type w l cx bottom {ring_side left}} {
+    global dev cursor gap sd_via
     set nmos [string match n* $type]
     if {$nmos} {
-        set options {topc 1 botc 0 viagl 100}
+        set options {topc 1 botc 0}
     } else {
-        set options {topc 0 botc 1 viagl 100}
+        set options {topc 0 botc 1}
+    }
+    lappend options viadrn [lindex $sd_via 0] viasrc [lindex $sd_via end]
+    if {$ring_side eq "left"} {
+        lappend options viagl 100
+    } else {
+        lappend options viagr 100
     }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 {*}$options
@@ -96,15 +108,57 @@ proc mos {name type w l cx bottom} {
         set ring_half [expr {$half_height - 0.29}]
     }
     set dev($name,nmos) $nmos
+    set dev($name,via,left) [lindex $sd_via 0]
+    set dev($name,via,right) [lindex $sd_via end]
+    set dev($name,width) $width
     set dev($name,left) [expr {$cx - $stripe}]
     set dev($name,right) [expr {$cx + $stripe}]
     set dev($name,s0) $s0
     set dev($name,s1) $s1
     set dev($name,x) $cx
     set dev($name,pad) [list [expr {$cx - $pad}] $pad0 [expr {$cx + $pad}] $pad1]
+    if {$ring_side ne "left"} {
+        set ring0 [expr {2 * $cx - $ring0 - 0.23}]
+    }
     set dev($name,ring) [list $ring0 [expr {$cy - $ring_half}] [expr {$ring0 + 0.23}] [expr {$cy + $ring_half}]]
     set dev($name,top) [expr {$bottom + $height}]
     set dev($name,bottom) $bottom
+}
+
+# Move a placed device sideways, keeping its recorded geometry in step.
+proc shift {name dx} {
+    global dev
+    select cell $name
+    lassign [box values] x0 y0
+    move to [on_grid [expr {$x0 + $dx}]] [on_grid $y0]
+    select clear
+    foreach key {x left right} {
+        set dev($name,$key) [expr {$dev($name,$key) + $dx}]
+    }
+    foreach key {pad ring} {
+        lassign $dev($name,$key) x0 y0 x1 y1
+        set dev($name,$key) [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+    }
+}
+
+# Place devices in columns from left to right, one gap apart. The devices of one column, one
+# in each row, share their centre. Magic refuses a cell drawn on top of an identical one, so
+# two like devices of one row are first drawn apart.
+proc columns {list} {
+    global dev gap
+    set cursor 0
+    foreach column $list {
+        set half 0
+        foreach name $column {
+            set half [expr {max($half, $dev($name,width) / 2.0)}]
+        }
+        set cx [expr {$cursor + $half}]
+        foreach name $column {
+            shift $name [expr {$cx - $dev($name,x)}]
+        }
+        set cursor [expr {$cx + $half + $gap}]
+    }
+    return $cursor
 }
 
 # Tracks and rails
@@ -146,12 +200,17 @@ proc stripe_x {name side} {
     return $dev($name,right)
 }
 
-# source or drain stripe to a track
+# source or drain stripe to a track, from its via at the centre or at one end
 proc sd {name side region net} {
     global dev track
     set x [stripe_x $name $side]
     set y $track($region,$net)
-    rect metal1 [expr {$x - 0.115}] [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}] [expr {$x + 0.115}] $y
+    switch -glob -- $dev($name,via,$side) {
+        +* {set y0 [expr {$dev($name,s0) + 0.3}]}
+        -* {set y0 [expr {$dev($name,s1) - 0.3}]}
+        default {set y0 [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]}
+    }
+    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y
     via1 $x $y
     touch $region $net $x
 }
@@ -223,7 +282,11 @@ proc jumper {net x regions} {
 proc sd_jump {name side region net} {
     global dev track
     set x [stripe_x $name $side]
-    set y [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]
+    switch -glob -- $dev($name,via,$side) {
+        +* {set y [expr {$dev($name,s0) + 0.1}]}
+        -* {set y [expr {$dev($name,s1) - 0.1}]}
+        default {set y [expr {($dev($name,s0) + $dev($name,s1)) / 2.0}]}
+    }
     set y_track $track($region,$net)
     via1 $x $y
     via2 $x $y
@@ -284,18 +347,19 @@ proc pin_rail {name side x} {
 }
 
 # coupling capacitor left of the rows: top plate up to the gate track, bottom plate on a
-# metal3 tab below it, which carries the in pin
+# metal3 tab on its left, which carries the in pin
 proc coupling {w} {
     global dev track
     set plate [expr {$w + 0.4}]
     set y1 [expr {$track(middle,gate) - 1.8}]
-    set x1 -1.5
+    set x1 0
     mim C1 $w $w [expr {$x1 - $plate - 1.66}] [expr {$y1 - $plate}]
+    set dev(C1,x) [expr {$dev(C1,x) + $w / 2.0 - 0.8}]
     mim_top C1 middle gate
     lassign $dev(C1,plate) x0 y0
-    rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.5}] [expr {$y0 - 1.0}]
-    pin in metal3 [expr {$x0 + 0.5}] [expr {$y0 - 1.0}] [expr {$x0 + 1.5}] [expr {$y0 - 0.5}]
-    return $x0
+    rect metal3 [expr {$x0 - 0.5}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.0}]
+    pin in metal3 [expr {$x0 - 0.5}] [expr {$y0 + 0.5}] $x0 [expr {$y0 + 1.0}]
+    return [expr {$x0 - 0.5}]
 }
 
 proc clear_cell {} {
@@ -320,6 +384,7 @@ proc row_top {names} {
 # row (dummy, pull-up M3, output M5, dummy). The hold capacitor sits to the left.
 clear_cell
 load rx_envelope
+set sd_via 1
 
 tracks bottom -0.6 -0.7 {in shape det hold}
 set rail(bottom) -3.4
@@ -371,61 +436,78 @@ sd_rail M5 left
 sd M5 right top det
 gate M5 shape
 
-set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper in $x {bottom middle}
-jumper shape [expr {$x + 0.8}] {bottom middle top}
-jumper det [expr {$x + 1.6}] {bottom top}
-set right [expr {$x + 2.1}]
+# Each jumper stands in the gap beside its own devices, which keeps in, shape and det short.
+set x_in [expr {$dev(M1,x) - $dev(M1,width) / 2.0 - $gap / 2.0}]
+set x_shape [expr {$dev(M4,x) + $dev(M4,width) / 2.0 + $gap / 2.0}]
+set x_det [expr {$dev(M6,x) + $dev(M6,width) / 2.0 + $gap / 2.0}]
+jumper in $x_in {bottom middle}
+jumper shape $x_shape {bottom middle top}
+jumper det $x_det {bottom top}
+set right [expr {max($cursor, $nfet_end)}]
 
 # The hold node is kept short because every femtofarad on it divides the pulse's charge.
 # Its jumper drops onto the gate contact of M3, which lies between M1 and M2.
 jumper hold $dev(M3,x) {bottom middle}
 
 # hold capacitor, bottom plate down to the ground rail
-mim C1 2.5 2.5 -6.0 0.5
+mim C1 2.5 2.5 -4.5 0.5
+set dev(C1,x) [expr {$dev(C1,x) + 0.6}]
 mim_top C1 middle hold
 lassign $dev(C1,plate) x0 y0 x1 y1
 rect metal3 [expr {$x0 + 0.5}] $y0 [expr {$x0 + 1.0}] $rail(bottom)
 via2 [expr {$x0 + 0.75}] $rail(bottom)
 via1 [expr {$x0 + 0.75}] $rail(bottom)
 
-rails -6.5 $right
+rails -5.0 $right
 draw_tracks
-pin vdd metal1 -6.5 [expr {$rail(top) - 0.3}] -5.5 [expr {$rail(top) + 0.3}]
-pin vss metal1 -6.5 [expr {$rail(bottom) - 0.3}] -5.5 [expr {$rail(bottom) + 0.3}]
-pin in metal2 [expr {$x - 0.15}] [expr {$track(middle,in) - 0.15}] [expr {$x + 0.15}] [expr {$track(middle,in) + 0.15}]
+pin vdd metal1 -5.0 [expr {$rail(top) - 0.3}] -4.0 [expr {$rail(top) + 0.3}]
+pin vss metal1 -5.0 [expr {$rail(bottom) - 0.3}] -4.0 [expr {$rail(bottom) + 0.3}]
+pin_track in middle in $x_in
 pin rst metal2 [expr {$dev(M2,x) - 0.15}] [expr {$track(middle,rst) - 0.15}] [expr {$dev(M2,x) + 0.15}] [expr {$track(middle,rst) + 0.15}]
-pin det metal2 [expr {$x + 1.45}] [expr {$track(top,det) - 0.15}] [expr {$x + 1.75}] [expr {$track(top,det) + 0.15}]
+pin_track det top det $x_det
 select top cell
 gds write $out_dir/rx_envelope.gds
+set sd_via 100
 
 # rx_amp_stage
 
-# The transmission gate's nfet M3 and pfet M4 sit at the same x, one in each row, mirrored
-# about the channel, so that their gate and output connections are alike.
+# Columns of DN1, M5/DP1, M3/M4, M2/M1 and DN2/DP2, with off and pre on one track. Every
+# femtofarad on gate or out of this stage slows the chain behind stage 1 and costs the smallest
+# wavelet, so out is one short jumper between the switch and the inverter, whose out stripes
+# face each other, and gate crosses out only once. The pfets take out at the channel end of
+# their stripes, where the stripes of one row line up, so the jumper spans no pfet. The
+# transmission gate's nfet M3 and pfet M4 are mirrored about the channel with gate on their
+# left stripes and out on their right, so that their charge injection cancels. The inverter's
+# ring metal stands beside its source, which keeps its full vias.
 clear_cell
 load rx_amp_stage
+set sd_via 1
 
 tracks bottom -0.6 -0.7 {out}
 set rail(bottom) -1.4
-set cursor 0
-mos DN1 nfet_01v8 0.42 0.25 next 0
-mos M2 nfet_01v8_lvt 1.2 0.25 next 0
-mos M5 nfet_01v8 0.42 0.5 next 0
-mos M3 nfet_01v8 3 0.15 next 0
-mos DN2 nfet_01v8 0.42 0.15 next 0
-set nfet_end $cursor
+mos DN1 nfet_01v8 0.42 0.25 0 0
+mos M5 nfet_01v8 0.42 0.5 0 0
+set sd_via {1 +1}
+mos M3 nfet_01v8 3 0.15 0 0
+set sd_via {+1 100}
+mos M2 nfet_01v8_lvt 1.2 0.25 0 0 right
+set sd_via 1
+mos DN2 nfet_01v8 0.42 0.15 0 0
 set middle [expr {[row_top {DN1 M2 M5 M3 DN2}] + 0.6}]
-tracks middle $middle 0.7 {pre off gate pre_b}
-set row_p [expr {$middle + 0.7 * 3 + 0.6}]
-set cursor 0
-mos DP1 pfet_01v8 0.42 0.35 next $row_p
-mos M1 pfet_01v8_lvt 2.4 0.35 next $row_p
-mos M4 pfet_01v8 2 0.25 $dev(M3,x) $row_p
-mos DP2 pfet_01v8 0.42 0.15 next $row_p
-set top [expr {[row_top {DP1 M1 M4 DP2}] + 0.6}]
-tracks top $top 0.7 {out}
-set rail(top) [expr {$top + 0.7 * 1}]
+tracks middle $middle 0.7 {pre gate pre_b}
+set track(middle,off) $track(middle,pre)
+set track(middle,off,span) {}
+set row_p [expr {$middle + 0.7 * 2 + 0.6}]
+mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+set sd_via {1 +1}
+mos M4 pfet_01v8 2 0.25 0 $row_p
+set sd_via {+1 100}
+mos M1 pfet_01v8_lvt 2.4 0.35 0 $row_p right
+set sd_via 1
+mos DP2 pfet_01v8 0.42 0.15 0 $row_p
+set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {DN2 DP2}}]
+set rail(top) [expr {[row_top {DP1 M1 M4 DP2}] + 0.7}]
+tracks pfet_end [expr {$dev(M1,s0) + 0.17}] 0 {out}
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -434,75 +516,64 @@ foreach name {M1 M2 M3 M4 M5} {
     ring $name
 }
 
-sd M2 left bottom out
-sd_rail M2 right
-gate M2 gate
-sd_jump M5 left middle gate
-sd_rail M5 right
+sd_rail M5 left
+sd_jump M5 right middle gate
 gate M5 off
 sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
-sd_rail M1 left
-sd M1 right top out
-gate M1 gate
+sd M2 left bottom out
+sd_rail M2 right
+gate M2 gate
 sd_jump M4 left middle gate
-sd M4 right top out
+sd M4 right pfet_end out
 gate M4 pre_b
+sd M1 left pfet_end out
+sd_rail M1 right
+gate M1 gate
 
-set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper out $x {bottom top}
-set right [expr {$x + 1.3}]
+set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
+jumper out $x {bottom pfet_end}
 
 set left [coupling 5]
 rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $x
+pin_track out bottom out $x
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
 select top cell
 gds write $out_dir/rx_amp_stage.gds
+set sd_via 100
 
 # rx_amp_stage1
 
-# Move a placed device sideways, keeping its recorded geometry in step.
-proc shift {name dx} {
-    global dev
-    select cell $name
-    lassign [box values] x0 y0
-    move to [on_grid [expr {$x0 + $dx}]] [on_grid $y0]
-    select clear
-    foreach key {x left right} {
-        set dev($name,$key) [expr {$dev($name,$key) + $dx}]
-    }
-    foreach key {pad ring} {
-        lassign $dev($name,$key) x0 y0 x1 y1
-        set dev($name,$key) [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
-    }
-}
-
-# Gate stays on the middle track. The drains on it (M5, M3, M4) reach that track on metal3
-# from their own stripes, so gate runs beside neither out nor skew: 6 fF from gate to out in
-# the first layout acted as a Miller capacitance and cost the rising wavelet at ss_cold.
-# Out is kept short for stage 1's output pole. M2 and M1 have their out stripes at one x on
-# their right, beyond the end of the gate track, and a metal3 jumper there joins them. The
-# skew capacitor M8 stands next to M1, in its own well and with the same orientation.
+# Columns of DN1, M5/DP1, M3/M4, M2/M1, M8, M7/M6 and DN2/DP2, drawn like the middle stage. Out
+# is one short jumper between the switch and the inverter, whose out stripes face each other,
+# and it meets the pfets at the channel end of their stripes rather than above the 8 um of M1.
+# Gate reaches the drains of M5, M3 and M4 on metal3 from their own stripes and runs beside
+# neither out nor skew, because 6 fF from gate to out in the first layout acted as a Miller
+# capacitance. The skew capacitor M8 stands right of M1 in its own well, with its gate contact
+# on the gate track, and M7 sits under M6 so that their pre_b contacts share one x. The inverter
+# keeps full vias on its source stripes, since only the drain side can take the series
+# resistance of a local-interconnect stripe without losing gain.
 clear_cell
 load rx_amp_stage1
 
 tracks bottom -0.6 -0.7 {out skew}
 set rail(bottom) -2.1
-set cursor 0
-mos DN1 nfet_01v8 0.42 0.15 next 0
-mos M5 nfet_01v8 0.42 0.5 next 0
-mos M3 nfet_01v8 0.84 0.15 next 0
-mos M2 nfet_01v8_lvt 2.6 0.15 next 0
-mos M7 nfet_01v8 0.42 1 next 0
-mos DN2 nfet_01v8 0.42 0.15 next 0
-set nfet_end $cursor
+set sd_via 1
+mos DN1 nfet_01v8 0.42 0.15 0 0
+mos M5 nfet_01v8 0.42 0.5 0 0 right
+set sd_via {1 +1}
+mos M3 nfet_01v8 0.84 0.15 0 0
+set sd_via {+1 100}
+mos M2 nfet_01v8_lvt 2.6 0.15 0 0 right
+set sd_via 1
+mos M7 nfet_01v8 0.42 1 0 0
+mos DN2 nfet_01v8 0.42 0.15 50 0
 
 # pre_b steps at release, so it keeps a wider space from gate than the static off does
 set middle [expr {[row_top {DN1 M5 M3 M2 M7 DN2}] + 0.6}]
@@ -512,40 +583,23 @@ set track(middle,pre_b) $track(middle_b,pre_b)
 set track(middle,pre_b,span) {}
 array unset track middle_b,*
 set row_p [expr {$track(middle,pre_b) + 0.6}]
-set cursor 0
-mos DP1 pfet_01v8 0.42 0.35 next $row_p
-mos M4 pfet_01v8 0.84 0.15 $dev(M3,x) $row_p
-mos M8 pfet_01v8 1.65 1 next $row_p
-mos M1 pfet_01v8_lvt 8 0.35 next $row_p
-mos M6 pfet_01v8 0.42 0.5 next $row_p
-mos DP2 pfet_01v8 0.42 0.15 next $row_p
-
-# line up the out stripes of M1 and M2 by moving whichever row is behind
-set dx [expr {$dev(M2,right) - $dev(M1,right)}]
-if {$dx > 0} {
-    foreach name {M1 M6 DP2} {
-        shift $name $dx
-    }
-    set cursor [expr {$cursor + $dx}]
-} else {
-    foreach name {M2 M7 DN2} {
-        shift $name [expr {-$dx}]
-    }
-    set nfet_end [expr {$nfet_end - $dx}]
-}
-
-# M7 goes under M6, so their pre_b contacts share one x and cross no gate wiring
-set dx [expr {$dev(M6,x) - $dev(M7,x)}]
-if {$dx > 0} {
-    foreach name {M7 DN2} {
-        shift $name $dx
-    }
-    set nfet_end [expr {$nfet_end + $dx}]
-}
+mos DP1 pfet_01v8 0.42 0.35 0 $row_p
+set sd_via {-1 +1}
+mos M4 pfet_01v8 0.84 0.15 0 $row_p
+set sd_via 1
+mos M8 pfet_01v8 1.65 1 0 $row_p
+set sd_via {+1 100}
+mos M1 pfet_01v8_lvt 8 0.35 0 $row_p right
+set sd_via 1
+mos M6 pfet_01v8 0.42 0.5 0 $row_p
+mos DP2 pfet_01v8 0.42 0.15 50 $row_p
+set sd_via 100
+set right [columns {{DN1} {M5 DP1} {M3 M4} {M2 M1} {M8} {M7 M6} {DN2 DP2}}]
 
 set top [expr {[row_top {DP1 M4 M8 M1 M6 DP2}] + 0.6}]
-tracks top $top 0.7 {out skew}
-set rail(top) [expr {$top + 0.7 * 2}]
+tracks top $top 0.7 {skew}
+set rail(top) [expr {$top + 0.7}]
+tracks pfet_end [expr {$dev(M1,s0) + 0.17}] 0 {out}
 
 foreach name {DN1 DN2 DP1 DP2} {
     dummy $name
@@ -561,17 +615,17 @@ gate M5 off
 sd_jump M3 left middle gate
 sd M3 right bottom out
 gate M3 pre
-sd_rail M2 left
-sd M2 right bottom out
+sd M2 left bottom out
+sd_rail M2 right
 gate M2 gate
 sd M7 left bottom skew
 sd_rail M7 right
 gate M7 pre_b
 sd_jump M4 left middle gate
-sd M4 right top out
+sd M4 right pfet_end out
 gate M4 pre_b
-sd_rail M1 left
-sd M1 right top out
+sd M1 left pfet_end out
+sd_rail M1 right
 gate M1 gate
 sd M8 left top skew
 sd M8 right top skew
@@ -580,17 +634,17 @@ sd_rail M6 left
 sd M6 right top skew
 gate M6 pre_b
 
-jumper out [expr {$dev(M2,right) + 0.6}] {bottom top}
-set x [expr {max($cursor, $nfet_end) + 0.5}]
-jumper skew $x {bottom top}
-set right [expr {$x + 0.5}]
+set x [expr {($dev(M3,right) + $dev(M2,left)) / 2.0}]
+jumper out $x {bottom pfet_end}
+set x_skew [expr {$dev(M7,x) + max($dev(M7,width), $dev(M6,width)) / 2.0 + $gap / 2.0}]
+jumper skew $x_skew {bottom top}
 
 set left [coupling 16]
 rails $left $right
 draw_tracks
 pin_rail vdda top $left
 pin_rail vss bottom $left
-pin_track out top out $dev(M1,right)
+pin_track out bottom out $x
 pin_track pre middle pre $dev(M3,x)
 pin_track pre_b middle pre_b $dev(M4,x)
 pin_track off middle off $dev(M5,x)
