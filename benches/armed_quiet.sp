@@ -21,7 +21,9 @@ xcore vdd_core vss rx_in det pre pre_b off det_rst rx_core
 
 * controls through kit cells: asleep, off falls at 300 ns, precharge 310 to 410 ns,
 * det_rst held one more cycle, then armed from 430 ns
-voff_src off_src 0 pulse(0 {vdd} 300n 0.2n 0.2n 10u 20u)
+* off falls 0.13 ns after the noise source's 0.5 ns grid. With the column drawing, two seeds
+* stopped on a time step too small where the two breakpoints fell together at 300 ns.
+voff_src off_src 0 pulse(0 {vdd} 300.13n 0.2n 0.2n 10u 20u)
 vpre_src pre_src 0 pulse({vdd} 0 310n 0.2n 0.2n 100n 20u)
 vrst_src rst_src 0 pulse(0 {vdd} 430n 0.2n 0.2n 10u 20u)
 xoff_drv off_src vss vss vdd vdd off sky130_fd_sc_hd__inv_2

@@ -183,17 +183,17 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l112 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1220 1830 0 0 {name=l113 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1220 1800 0 0 {name=l114 sig_type=std_logic lab=vdd}
 T {bias detector: about a quarter of the port current} 1140 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MRD W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MRD W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l115 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1580 1800 0 0 {name=l116 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1620 1830 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MRN W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MRN W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l119 sig_type=std_logic lab=ready_b}
 C {lab_pin.sym} -20 2100 0 0 {name=l120 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 20 2130 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {four times MRD, against MRP2 at one time MRP1; MRD and MRN are small, because the quarter port current charges their gates, and at 5 um2 ready_b fell only 3.5 us after the ramp at tt} -60 1990 0 0 0.2 0.2 {}
+T {four times MRD, against MRP2 at one time MRP1} -60 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MRP2 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 2100 0 0 {name=l124 sig_type=std_logic lab=bias}

@@ -117,43 +117,3 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l66 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1620 1230 0 0 {name=l67 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1620 1200 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {holds hold on ref until ref is up} 1540 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1530 0 0 {name=l70 sig_type=std_logic lab=prime}
-T {carries prime up with the supply ramp} -60 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPP W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 1500 0 0 {name=l72 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 420 1530 0 0 {name=l73 sig_type=std_logic lab=prime_up}
-C {lab_pin.sym} 420 1500 0 0 {name=l74 sig_type=std_logic lab=vdd}
-T {holds prime up once the bias is on} 340 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MPS W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l75 sig_type=std_logic lab=prime_up}
-C {lab_pin.sym} 780 1500 0 0 {name=l76 sig_type=std_logic lab=prime_b}
-C {lab_pin.sym} 820 1530 0 0 {name=l77 sig_type=std_logic lab=prime}
-C {lab_pin.sym} 820 1500 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {cuts MPP once primed, so prime rests on ref without current} 740 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MPN W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l79 sig_type=std_logic lab=prime}
-C {lab_pin.sym} 1180 1500 0 0 {name=l80 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1220 1530 0 0 {name=l81 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1220 1500 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {four copies of M5; pulls prime down to ref once M5 carries about a fifth of its operating current} 1140 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MIP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1500 0 0 {name=l84 sig_type=std_logic lab=prime}
-C {lab_pin.sym} 1620 1530 0 0 {name=l85 sig_type=std_logic lab=prime_b}
-C {lab_pin.sym} 1620 1500 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {prime inverter} 1540 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MIN W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l87 sig_type=std_logic lab=prime_b}
-C {lab_pin.sym} -20 1800 0 0 {name=l88 sig_type=std_logic lab=prime}
-C {lab_pin.sym} 20 1830 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1800 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {prime inverter; long, so it leaks little with prime on ref} -60 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MPC W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 1800 0 0 {name=l92 sig_type=std_logic lab=prime_b}
-C {lab_pin.sym} 420 1830 0 0 {name=l93 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 420 1800 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {pulls vb up with the supply until the replica is up, because MB2 alone needs about 15 us to charge vb and the pump node} 340 1690 0 0 0.2 0.2 {}

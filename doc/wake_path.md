@@ -44,7 +44,7 @@ Under a burst the time average of each exponential diode current rises. The sink
 
 Two things set the sizes. The pump node and hold are two slow poles, each about C·n·UT/I. The pump node carries the big coupling capacitor, so M1 draws three times the hold current (through M8) and the pump node settles three times faster. The diode size trades rise against match. Larger diodes match better, but their capacitance divides the swing between pump and hold and between pump and vb, and the rise falls faster than the sigma does (see the rectifier's design notes). At 4/1 um each diode has about 2.2 mV of threshold sigma (a run of single devices over 20 samples at tt). The sinks are standard nfet_01v8 at 4/8 um (0.6 mV), because a sink's mismatch moves hold by twice its threshold error.
 
-**Start-up.** The four sinks put about 190 um2 of gate on ref, which the replica's nanoamperes would take tens of microseconds to charge. A start node, carried up with vdd by a 3 um square MIM, turns on a follower (MSF) from vdd into ref and a clear device (MSC) from hold to ref. MSN, an NMOS on ref, pulls start down against MSP, a quarter of the port current, once ref is within about 55 mV of its operating level, and then both devices are off. While start is high, hold is tied to ref, so the level shifter sees a balanced input through the ramp. A second start node, prime, primes vb. While it is high, MPC ties vb to vdd, so vb, the pump node and the replica come up with the supply rather than on MB2's 24 nA, which took until about 27 us at tt. MPN, four copies of M5 from prime to ref, pulls prime down once the replica carries about a fifth of its current, and prime then rests on ref. The inverter MIN on prime draws about 1 nA there (design note on the power-up wake, fourth cut). The bias mirrors are 1 um long, so the port charges little gate after the ramp (about 7 um2 in the rectifier against 32 um2 in the first cut).
+**Start-up.** The four sinks put about 190 um2 of gate on ref, which the replica's nanoamperes would take tens of microseconds to charge. A start node, carried up with vdd by a 3 um square MIM, turns on a follower (MSF) from vdd into ref and a clear device (MSC) from hold to ref. MSN, an NMOS on ref, pulls start down against MSP, a quarter of the port current, once ref is within about 55 mV of its operating level, and then both devices are off. While start is high, hold is tied to ref, so the level shifter sees a balanced input through the ramp. The bias mirrors are 1 um long, so the port charges little gate after the ramp (about 7 um2 in the rectifier against 32 um2 in the first cut).
 
 wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the diodes never run hard forward and a new burst can wake the receiver straight after DISCHARGE. The wake bench gives a hold within 0.02 mV of ref at the end of DISCHARGE at every corner.
 
@@ -54,7 +54,7 @@ The level shifter is of the input/output-monitoring kind. Its level converter is
 
 The current generator adds up to about 64 nA to the tail, and only while the decision is high and wake is still low. MG1 is a wide LVT NMOS whose gate is the decision node itself, so the boost starts while compare is still a few hundred millivolts below any logic threshold. The tail then grows, the imbalance grows with it and compare runs away to the tail voltage. MG2 is gated by the inverted output and turns the generator off once wake is high. At rest in either state the generator draws only leakage.
 
-A bias detector holds the decision low until the cell's own bias is up. MRP1 copies a quarter of the port current into the diode MRD, and MRN, four times MRD, pulls ready_b down against MRP2, another quarter. A 3 um square MIM carries ready_b up with vdd, and while it is high MRC holds compare at vss. MRD and MRN are small (0.5/0.5 and 2/0.5 um) because the quarter port current has to charge their gates, and at 5 um2 ready_b fell only 3.5 us after the ramp at tt. Without it compare floated to about 0.5 V during the ramp while the tail was still off, and wake rose at about 1.1 V of vdd. The tail, generator and second-stage mirrors on `bias` are 1 um long (2 um for MP2) for the same start-up reason as in the rectifier.
+A bias detector holds the decision low until the cell's own bias is up. MRP1 copies a quarter of the port current into the diode MRD, and MRN, four times MRD, pulls ready_b down against MRP2, another quarter. A 3 um square MIM carries ready_b up with vdd, and while it is high MRC holds compare at vss. Without it compare floated to about 0.5 V during the ramp while the tail was still off, and wake rose at about 1.1 V of vdd. The tail, generator and second-stage mirrors on `bias` are 1 um long (2 um for MP2) for the same start-up reason as in the rectifier.
 
 While wake_clr is high an NMOS holds compare at vss and a PMOS holds the second stage's output at vdd, so wake falls within about 5 ns (wake bench, wake_fall_ns, at every corner).
 
@@ -112,7 +112,7 @@ The whole receiver sleeps on 92.7 nA at tt (standby): bias reference 22.6, recti
 ## Open problems
 
 - H250 - T misses 10 mV at ff_hot in 11 of 20 samples (wake_margin_250). A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply, and two more LVT diodes with body effect need about 0.9 V. An offset-cancelled comparison is the likely way on.
-- After the supply ramp, power_up_wake is met at tt and ss_cold but missed at ff_hot. There the vb priming and the overshoot of rx_bias leave ref 36 mV above its level at 12 us, and no wake comes within 8 us of the burst. During the ramp wake stays low at every corner.
+- After the supply ramp, power_up_wake is missed at tt and ss_cold (no wake within 8 us). rx_bias delivers its current only once vdd passes about 1.5 V, and vb and the pump node then charge on MB2's 24 nA until about 27 us at tt, so hold sits below ref when the burst comes. A cut that primed vb during the ramp met the row at tt and ss_cold but missed it at ff_hot and was taken out (design note on the power-up wake). During the ramp wake stays low at every corner.
 - Under a 100 mV burst the hold takes about 5 us to reach 95% of its settled level at tt (a trace of false_wake, nominal), against the plan's 2 us at the lowest bias. It peaks 7 to 8 us into the burst and then sags by about 0.1 mV/us (hold sampled every microsecond to 10 us in a nominal false_wake run at each corner), so false_wake runs 8 us of burst and prints the slope of its last 2 us beside H100.
 - The level shifter draws 36.5 nA and the rectifier 29.9 nA at tt, against budgets of 25 nA and 10 nA. Standby is still under half its 200 nA limit.
 - wake_trip and wake take sigma as 5 mV for the 4 sigma overdrive, while the samples give up to 6.7 mV.
