@@ -61,6 +61,8 @@ From `signoff sim signoff/beawick.toml model --corner tt --samples 0 -j 1` on th
 | listening after wake, worst phase (ns) | 179 | |
 | first bit after wake (ns) | 190 | |
 
+On the column drawing of the amplifier stages, the sign-off run of commit b5befaf gives a model MDA of 49.2 mV (rising) against 52.5 mV for the transistors' short packet, an mda_error_pct of 6.3%.
+
 For comparison, the wavelet bench gave 59.6 mV and 42.5 mV for lone rising and falling wavelets at tt on the same core. With tau1 alone and no decision flux, the chain would fire at about 33 mV, which is why the decision flux is part of the comparator.
 
 The wake time was 2.70 us in the first cut of the model, with one exponential (tau_hold 1.67 us) and the crossing taken on the raw trace. Note that t_shift comes from the same 250 mV run, so the agreement at 250 mV checks only how well h(t) follows the mean hold near the trip. The model sweeps give the wake time at other amplitudes and corners. At 250 mV they read 1.86 us against 1.83 us at ss_cold and 2.69 us against 2.74 us at ff_hot (`make sweeps` at commit 1fc1631, whose model differs from 1ddad4a only in how a log is checked).
