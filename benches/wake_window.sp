@@ -45,9 +45,9 @@ let rise = v(hold) - v(ref)
 * read 3.6 us into the burst, so that the level shifter's decision (about 1 us, wake_trip)
 * still ends within 4.6 us
 meas tran rest_level find rise at=0.15u
-meas tran rise_46 find rise at=3.8u
+meas tran rise_36 find rise at=3.8u
 let hold_rest_mv = rest_level * 1e3
-let hold_rise_mv = rise_46 * 1e3
+let hold_rise_mv = rise_36 * 1e3
 echo "hold_rest_mv = $&hold_rest_mv"
 echo "hold_rise_mv = $&hold_rise_mv"
 
