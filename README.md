@@ -1,6 +1,6 @@
 # Beawick near-field wake-up and data receiver
 
-Beawick is a near-field wake-up and data receiver for a sealed power-management chip in SKY130, at transistor level. It sleeps on 92.7 nA at tt, wakes on a 250 mV burst of wavelets from a die a millimetre away, and decodes edge-coded data from 100 mV wavelets with a self-biasing precharge amplifier. Each wavelet marks one transition of the sent data, so the recovered data toggle on every detected wavelet. Its amplifier stages and envelope detector are drawn in Magic and every row simulates them from their extracted layout.
+Beawick is a near-field wake-up and data receiver for a sealed power-management chip in SKY130, at transistor level. It sleeps on 92.7 nA at tt (standby row of the sign-off run of commit b5befaf), wakes on a 250 mV burst of wavelets from a die a millimetre away, and decodes edge-coded data from 100 mV wavelets with a self-biasing precharge amplifier. Each wavelet marks one transition of the sent data, so the recovered data toggle on every detected wavelet. Its amplifier stages and envelope detector are drawn in Magic and every row simulates them from their extracted layout.
 
 ```
                  +---------+  bias_r, bias_l
@@ -87,7 +87,7 @@ The window of the sign-off run of commit b5befaf (.ci/run on a clean clone, 20 s
 | tt | 20 | 4.6 | 13.3 | 32.9 | 6.7 | 16.3 | 57.2 | 49.3 | 12.8 | 0 / 0 |
 <!-- end of window table -->
 
-The three drawn cells are also judged alone in their own configurations of kind analog (DRC in Magic's full rules and the kit's KLayout deck, LVS, capacitance-only extraction, one locked row each). The receive current row is the core and wake path at transistor level without the co-simulated sequencer. The sequencer's flow estimates 88 uA more at tt and 50 MHz (`doc/sequencer_flow.md`), so the receiver draws about 347 uA while awake.
+The three drawn cells are also judged alone in their own configurations of kind analog (DRC in Magic's full rules and the kit's KLayout deck, LVS, capacitance-only extraction, one locked row each). The receive current row is the core and wake path at transistor level without the co-simulated sequencer. In the sign-off run of commit b5befaf that row reads 257.2 uA, and the sequencer's flow estimates 86.8 uA more at tt and 50 MHz (sequencer_flow, `doc/sequencer_flow.md`), so the receiver draws about 344 uA while awake.
 
 ## Area
 
