@@ -6,9 +6,12 @@ Beawick wake path, 100 mV burst held to the end
 
 * The receiver loads the tank and lowers the pin's peak, so the step is raised by the
 * loaded-to-unloaded peak ratio of the tt wake run (244 mV for 250 mV) to put 100 mV on the pin.
-.param amplitude=0.1 pin_ratio=0.976
+.param amplitude=0.1 pin_ratio=0.976 ripple=0 ripple_phase=0
 
-vsupply vdd 0 {vdd}
+* supply: 50 MHz square ripple with 1 ns edges, centred on vdd
+vsupply vdd_dc 0 {vdd}
+vripple vdd_ripple vdd_dc pulse({-ripple/2} {ripple/2} {ripple_phase*20n} 1n 1n 9n 20n)
+rsupply vdd_ripple vdd 0.5
 
 * burst from 0.2 us, one wavelet every 50 ns, alternating in sign
 vtx tx 0 pulse(0 {amplitude/kchan/pin_ratio} 0.2u 0.5n 0.5n 49.5n 100n)
@@ -17,8 +20,9 @@ xchannel tx rx_in channel
 * sleeping core as the pin's load
 xcore vdd 0 rx_in det 0 vdd vdd vdd rx_core
 
-* wake_clr held low by a kit cell
-xclr_driver vdd 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
+* wake_clr held low by a kit cell until the trip finder pulses it
+vclr clr_source 0 pwl(0 {vdd} 1 {vdd})
+xclr_driver clr_source 0 0 vdd vdd wake_clr sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 bias_r bias_l rx_bias
 
@@ -78,12 +82,17 @@ meas tran rest_level find rise at=0.15u
 let hold_rest_mv = rest_level*1e3
 echo "hold_rest_mv = $&hold_rest_mv"
 
-* this sample's trip, burst off
-alter @vtx[pulse] = [ 0 0 1 1n 1n 1n 2 ]
-source $ROOT/benches/trip_ramp.ctl
-let margin_100_mv = tran2.trip_mv - hold_final_mv
-echo "margin_100_mv = $&margin_100_mv"
-let trip_over_rest_mv = tran2.trip_mv - hold_rest_mv
-echo "trip_over_rest_mv = $&trip_over_rest_mv"
+* this sample's trip, burst off; with ripple on the supply the slow ramp would take hours,
+* and the ripple variants judge wake_edges alone
+meas tran supply_high max v(vdd) from=1u to=8.2u
+meas tran supply_low min v(vdd) from=1u to=8.2u
+if supply_high - supply_low lt 10m
+  alter @vtx[pulse] = [ 0 0 1 1n 1n 1n 2 ]
+  source $ROOT/benches/trip_ramp.ctl
+  let margin_100_mv = tran2.trip_mv - hold_final_mv
+  echo "margin_100_mv = $&margin_100_mv"
+  let trip_over_rest_mv = tran2.trip_mv - hold_rest_mv
+  echo "trip_over_rest_mv = $&trip_over_rest_mv"
+end
 .endc
 .end

@@ -37,9 +37,9 @@ meas tran shifter_current avg i(vshifter) from=1u to=2u
 let shifter_na = shifter_current*1e9
 echo "i_shifter_dc_na = $&shifter_na"
 
-* From 4 sigma below the trip to 4 sigma above it at 2 us. Sigma is that of the trip less
-* the resting hold over the false_wake samples.
-let sigma = 5e-3
+* From 4 sigma below the trip to 4 sigma above it at 2 us
+source $ROOT/benches/trip_sigma.ctl
+let sigma = sigma_trip
 let start = trip_at - 4*sigma
 let step_size = 8*sigma
 alter @vsweep[pwl] = [ 0 $&start 1 $&start ]

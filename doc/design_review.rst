@@ -292,3 +292,52 @@ The second cut of the wake path (rx_rectifier and rx_level_shifter on the ports 
      - wake_trip (row wake_trip_delay)
 
 Found sound: the headroom at ss_cold at half, nominal and twice the bias; the decision time at ss_cold and ff_hot at half bias (2.0 and 2.8 us in all); the current generator, which draws under 0.13 nA at rest and cannot latch on a creep below the trip; wake_clr (wake falls in 3 to 5 ns and hold is back on ref by the end of DISCHARGE); the settled H100 (slope under 0.01 mV/us). Not checked by the reviewer: rx_bias itself, mismatch at half and twice the bias, supply ripple coupling into hold, the extracted layout.
+
+Fourth review
+-------------
+
+The receiver as built for corners, the drawn core, the model and the flow was read at its review, with runs of the cases below where the finding says so. The locked wake_time row runs over 20 samples at every corner since this review. The rows here are the wake path's findings; the framing, sleep gating and low-capacitance findings (G2 to G5, H4, H6 to H9) follow with their own work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - G1 over 20 samples at ff_hot the first burst wakes between 1.96 and 4.86 us and a burst that starts during DISCHARGE never wakes in 5 samples, because the trip's spread (sigma 6.5 mV) exceeds the window
+     - serious
+     - second cut of the wake path to the budgets of H1 and H2
+     - wake over 20 samples at every corner (rows wake_time, wake_margin_250)
+   * - G6 a 1 ms supply ramp wakes the receiver at tt (1.37 V, 763 us in) and at ff_hot, because the MIM-held start nodes see almost no current on a slow ramp
+     - serious
+     - start-up nodes released by level, not held by a MIM; the start-up budget of H3
+     - power_up on a 10 us and a 1 ms ramp at every corner (rows power_up, power_up_wake and power_up_slow)
+   * - G7 the hold's time to T + 20 mV is read on the first wavelet's kick, and wake_trip assumes a sigma of 5 mV where the samples give 6.7
+     - minor
+     - the wake bench reads the hold's mean over each 50 ns wavelet period; both benches take sigma from one file (benches/trip_sigma.ctl) that holds the measured value
+     - wake (hold_at_overdrive_us), wake_trip (row wake_trip_delay)
+   * - G8 the wake bench's trip finder read -4.1 to -2.9 mV in samples whose second burst woke, because wake was still high when the ramp began
+     - minor
+     - the trip finder pulses wake_clr for its first microsecond and reads no trip unless wake was seen low after it
+     - wake over 20 samples
+   * - G9 supply ripple was never put on the always-on path
+     - minor
+     - false_wake takes 50 mV of 50 MHz square ripple at two phases
+     - false_wake (row no_wake_ripple)
+   * - H1 a trip of n·UT·ln K rises by a quarter from 0 to 70 C and cannot sit in the window at both ends of the range
+     - serious
+     - sigma of T less the resting hold at most 3 mV, rise250 at ff_hot at least 45 mV, a trip whose slope over temperature is flat or falling, printed per corner with the window's interval
+     - wake and false_wake over 20 samples; the window table in the README
+   * - H2 a burst that starts in DISCHARGE cannot wake within 5 us, because wake_clr pins the decision node at vss and the standing current needs about 1 us to bring it back
+     - serious
+     - after wake_clr the decision node starts from its resting level, below the output stage's threshold
+     - wake (second burst) over 20 samples; the fs_hot crossing
+   * - H3 the start-up boost was sized on the first cut's capacitances and a ramp to 1.8 V; at ss_cold rx_bias starts near the end of the ramp to 1.62 V
+     - serious
+     - a boost released by level and sized at ss_cold and at ff, 1.62 V, 70 C, and a reference that starts lower in the ramp
+     - power_up at every corner and at ff, 1.62 V, 70 C; bias (start-up rows)
+   * - H5 the CI time left out most of the new runs
+     - serious
+     - the wake_window bench is folded into the wake runs, mismatch runs only on the plain variants, and the wake run ends at its second wake
+     - the clean-clone CI time in the README

@@ -98,7 +98,7 @@ proc window::rows {low high} {
 
 proc window::markdown {rows run_name} {
   set lines [list \
-    "The window of $run_name, every figure in mV, H100 and the trip T from false_wake and H250 from wake_window, with the trip of each sample found in the same run as its hold." \
+    "The window of $run_name, every figure in mV, H100 and the trip T from false_wake and H250 from the wake runs, with the trip of each sample found in the same run as its hold." \
     "" \
     "| Corner | Samples | H100 mean | H100 max | T mean | Sigma of T - rest | Worst T - H100 | H250 mean | H250 min | Worst H250 - T | Samples under 10 mV (100 mV / 250 mV) |" \
     "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

@@ -1,4 +1,4 @@
-# wake window table from the false_wake and wake_window samples
+# wake window table from the false_wake and wake samples
 source [file join [configure -testdir] .. doc window_table.tcl]
 
 proc window_case {name} {
