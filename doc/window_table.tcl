@@ -84,10 +84,13 @@ proc window::rows {low high} {
     set h250 [dict get $other hold_rise_mv]
     set margin_100 [dict get $figures margin_100_mv]
     set margin_250 [dict get $other margin_250_mv]
+    set spread [sigma [dict get $figures trip_over_rest_mv]]
     lappend rows [dict create corner $corner samples [llength $h100] \
       h100_mean [mean $h100] h100_max [tcl::mathfunc::max {*}$h100] \
       trip_mean [mean [dict get $figures trip_mv]] \
-      sigma [sigma [dict get $figures trip_over_rest_mv]] \
+      sigma $spread x_mean [mean [dict get $figures trip_over_rest_mv]] \
+      x_low [expr {[mean $h100] + 10 + 2*$spread}] \
+      x_high [expr {[mean $h250] - 10 - 2*$spread}] \
       h250_mean [mean $h250] h250_min [tcl::mathfunc::min {*}$h250] \
       margin_100 [tcl::mathfunc::min {*}$margin_100] \
       margin_250 [tcl::mathfunc::min {*}$margin_250] \
@@ -100,17 +103,39 @@ proc window::markdown {rows run_name} {
   set lines [list \
     "The window of $run_name, every figure in mV, H100 and the trip T from false_wake and H250 from the wake runs, with the trip of each sample found in the same run as its hold." \
     "" \
-    "| Corner | Samples | H100 mean | H100 max | T mean | Sigma of T - rest | Worst T - H100 | H250 mean | H250 min | Worst H250 - T | Samples under 10 mV (100 mV / 250 mV) |" \
-    "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    "| Corner | Samples | H100 mean | H100 max | T mean | Sigma of T - rest | Mean T - rest | Interval for it | Worst T - H100 | H250 mean | H250 min | Worst H250 - T | Samples under 10 mV (100 mV / 250 mV) |" \
+    "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
   foreach row $rows {
     set cells [list [dict get $row corner] [dict get $row samples]]
-    foreach key {h100_mean h100_max trip_mean sigma margin_100 h250_mean h250_min margin_250} {
+    foreach key {h100_mean h100_max trip_mean sigma x_mean} {
+      lappend cells [format %.1f [dict get $row $key]]
+    }
+    lappend cells "[format %.1f [dict get $row x_low]] to [format %.1f [dict get $row x_high]]"
+    foreach key {margin_100 h250_mean h250_min margin_250} {
       lappend cells [format %.1f [dict get $row $key]]
     }
     lappend cells "[dict get $row under_100] / [dict get $row under_250]"
     lappend lines "| [join $cells { | }] |"
   }
+  set slope [slope $rows]
+  if {$slope ne ""} {
+    lappend lines "" "The interval is H100 mean + 10 mV + 2 sigma to H250 mean - 10 mV - 2 sigma. The mean trip moves by [format %+.1f $slope] uV/C from ss_cold (0 C) to ff_hot (70 C)."
+  }
   join $lines \n
+}
+
+# mean trip's slope over temperature between the cold and hot corners, in uV/C
+proc window::slope {rows} {
+  set temperatures {ss_cold 0 ff_hot 70}
+  set trips [dict create]
+  foreach row $rows {
+    set corner [dict get $row corner]
+    if {[dict exists $temperatures $corner]} {
+      dict set trips $corner [dict get $row trip_mean]
+    }
+  }
+  if {[dict size $trips] < 2} { return "" }
+  expr {([dict get $trips ff_hot] - [dict get $trips ss_cold]) * 1e3 / 70.0}
 }
 
 source [file join [file dirname [info script]] markers.tcl]

@@ -23,6 +23,17 @@ test window-worst {the worst margin and the count under 10 mV, whichever sample 
   }
 } -result {{14 -1.5 0 1} {9 30 1 0}}
 
+test window-interval {the interval for the mean of T - rest takes 2 sigma off each side} -body {
+  set hot [lindex [window_rows] 0]
+  list [dict get $hot x_mean] [format %.3f [dict get $hot x_low]] [format %.3f [dict get $hot x_high]]
+} -result {22.0 18.657 29.343}
+
+test window-slope {the trip's slope runs from ss_cold to ff_hot, whichever comes first} -body {
+  list [window::slope {{corner ff_hot trip_mean 31.0} {corner ss_cold trip_mean 34.5}}] \
+    [window::slope {{corner ss_cold trip_mean 30.0} {corner tt trip_mean 31.0} {corner ff_hot trip_mean 37.0}}] \
+    [window::slope {{corner tt trip_mean 31.0}}]
+} -result {-50.0 100.0 {}}
+
 test window-garbled {a sample without a margin fails} -body {
   window::read_csv [window_case window_250_garbled.csv] {hold_rise_mv margin_250_mv}
 } -returnCodes error -match glob -result {*hot_sample_1 has no number for margin_250_mv}
