@@ -39,7 +39,7 @@ echo "i_shifter_dc_na = $&shifter_na"
 
 * From 4 sigma below the trip to 4 sigma above it at 2 us. Sigma is that of the trip less
 * the resting hold over the false_wake samples.
-let sigma = 5e-3
+let sigma = 3e-3
 let start = trip_at - 4*sigma
 let step_size = 8*sigma
 alter @vsweep[pwl] = [ 0 $&start 1 $&start ]
