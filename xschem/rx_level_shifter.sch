@@ -34,13 +34,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MA W=5 L=8 nf=1 mult=1 model=p
 C {lab_pin.sym} 1220 270 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 300 0 0 {name=l14 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1220 330 0 0 {name=l15 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {input pair, 40 um2 for about 1.3 mV of offset. Standard Vt matches twice as well per area as LVT, and the well on tail keeps vdd ripple off hold} 1140 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {input pair, 40 um2 for about 1.3 mV of offset. Standard Vt matches twice as well per area as LVT, and the well on vdd, since a well on the tail kicks hold by the tail step at start-up} 1140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MB W=5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=compare}
-C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {reference side, like MA} -60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MLA W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l21 sig_type=std_logic lab=sense}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 380 600 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 420 630 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {mirror load, 8 um2. Its gates set how fast sense follows hold, so area here trades offset for decision time} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLB W=5.76 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLB W=5.8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l25 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 780 600 0 0 {name=l26 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 820 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1.44 times MLA, which puts the trip near 26 mV at every corner} 740 490 0 0 0.2 0.2 {}
+T {1.45 times MLA, which puts the trip near 26 mV at every corner} 740 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l29 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1180 600 0 0 {name=l30 sig_type=std_logic lab=compare}
@@ -192,13 +192,13 @@ C {lab_pin.sym} 380 2400 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2430 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {off device whose leakage holds ready low while the port carries no current} 340 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MRI W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MRI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 2400 0 0 {name=l122 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 820 2430 0 0 {name=l123 sig_type=std_logic lab=ready_b}
 C {lab_pin.sym} 820 2400 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {detector inverter} 740 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MRJ W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {detector inverter, switching near 1.1 V so the release waits for ready to climb} 740 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MRJ W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l125 sig_type=std_logic lab=ready_b}
 C {lab_pin.sym} 1180 2400 0 0 {name=l126 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1220 2430 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 380 2700 0 0 {name=l134 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 420 2730 0 0 {name=l135 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 420 2700 0 0 {name=l136 sig_type=std_logic lab=vdd}
 T {and trip high, so wake stays low} 340 2590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2700 0 0 {name=CRD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2700 0 0 {name=CRD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 2670 0 0 {name=l137 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 800 2730 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {keeps ready low on a fast ramp, where the leakage is too slow} 740 2590 0 0 0.2 0.2 {}
+T {keeps ready low on a fast ramp and delays the release until the hold has settled from the ramp (about 4 us at tt)} 740 2590 0 0 0.2 0.2 {}
