@@ -27,3 +27,23 @@ With the input pair of the new converter and a mirror load of 2/8 um devices, a 
 ## Decision pinned at vss
 
 Below the trip the output side of the mirror pulls the decision node into triode, about 30 mV above vss, and on a standing current of a few nanoamperes it then needs microseconds to reach the second stage's threshold. A generator gated by the second stage's output, and then one gated by the decision node itself, each left the delay near 2 us, because the first tens of millivolts still came from the standing current. Three times more tail current brought the delay to 0.99 us at tt and 1.78 us at ss_cold with half the bias (wake_trip), for 32 nA in the cell at tt.
+
+## Second cut: offset against decision time
+
+The second cut had to bring the trip's sigma to 2 mV and keep the decision at a 12 mV overdrive near 1.5 us within 45 nA. We did not reach both. Single-device runs (20 of each kind at tt, build/devices/devices.sp) showed that the first cut's LVT pair was a larger term than its Pelgrom estimate (2.6 mV per device at 10/2 um), so the pair moved to standard pfet_01v8, which matches about twice as well per area. After that the mirror load dominates, and its area sets the decision time, because sense follows hold with the load's gate capacitance over MA's current.
+
+We swept the load and pair in a copy of the wake_trip deck (build/probe, 20 seeds at tt with mismatch on, tail four times the port current, pair well on the tail, K 1.5):
+
+| Pair (each) | MLA / MLB | Trip sigma | Nominal decision |
+|---|---|---|---|
+| 5/8 um | 1/4, 1.5/4 um | 3.40 mV | 1.64 us |
+| 5/8 um | 4/2, 6/2 um | 2.45 mV | 2.08 us |
+| 5/8 um | 2/6, 3/6 um | 2.11 mV | 2.60 us |
+| 10/8 um | 2/6, 3/6 um | 1.89 mV | 3.46 us (worst seed) |
+| 5/8 um | 4/6, 6/6 um | 1.73 mV | 4.36 us (worst seed) |
+
+From the differences, the pair at 40 um2 adds about 1.3 mV and the load at 12 and 18 um2 about 1.7 mV. Larger second-stage and generator devices left the sigma unchanged. Twenty seeds give the sigma to about 16%, and adding a device reshuffles the draws, so two runs of the same sizes can differ by half a millivolt. We kept the 8 and 12 um2 load, which keeps the locked 2 us decision row, and the trip sigma stays near 3 mV (wake_trip, 20 samples).
+
+## Pair well on the tail
+
+With the pair's well on its tail (commit 7bd28a4), a 10 us supply ramp woke the receiver at every corner (power_up, nominal). The tail jumps from about 0.6 V to 1.4 V when rx_bias starts, and the 40 um2 gate of MA, whose capacitance to its well is larger than the hold capacitor, carried hold 365 mV above ref at tt just as the bias detector let go. The well is back on vdd. That still lifts hold about 100 mV during the ramp, so the detector now releases only once ready has climbed past a skewed inverter's 1.1 V on a 5 um square MIM, about 4 us after rx_bias starts at tt, by which time the rectifier has brought hold back below ref.
