@@ -192,7 +192,7 @@ C {lab_pin.sym} 380 2400 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2430 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {off device whose leakage holds ready low while the port carries no current} 340 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MRI W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MRI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 2400 0 0 {name=l122 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 820 2430 0 0 {name=l123 sig_type=std_logic lab=ready_b}

@@ -58,7 +58,7 @@ Area on the mirror load costs decision time. The load's gates sit on node sense,
 
 The current generator adds up to about 64 nA to the tail, and only while the decision is high and wake is still low. MG1 is a short LVT NMOS (0.42/0.15 um) whose gate is the decision node itself, so the boost starts while compare is still a few hundred millivolts below any logic threshold. It is kept small because its gate loads compare. The tail then grows, the imbalance grows with it and compare runs away to the tail voltage. MG2 is gated by the inverted output and turns the generator off once wake is high. At rest in either state the generator draws only leakage.
 
-A bias detector holds the decision low and the second stage's output high until the cell's own bias is up, and it works by level. MRP1 copies the port current into node ready, against MRK, an off NMOS whose leakage holds ready at vss for as long as the port carries no current, however slow the ramp. Once rx_bias runs, the 8 nA copy lifts ready and the inverter MRI/MRJ, skewed to switch near 1.1 V, pulls ready_b down. While ready_b is high, MRC holds compare at vss, and while ready is low, MRT holds trip at vdd. A 5 um square MIM on ready (CRD) keeps it low on a fast ramp and delays the release by a few microseconds. The delay is needed because the pair's gates couple hold to vdd, so a 10 us ramp leaves hold about 100 mV above ref when rx_bias starts, and the rectifier needs about 3 us to pull it back (power_up at tt, traced). The detector draws only leakage once the bias is up.
+A bias detector holds the decision low and the second stage's output high until the cell's own bias is up, and it works by level. MRP1 copies the port current into node ready, against MRK, an off NMOS whose leakage holds ready at vss for as long as the port carries no current, however slow the ramp. Once rx_bias runs, the 8 nA copy lifts ready and the inverter MRI/MRJ, skewed to switch near 1.1 V, pulls ready_b down. While ready_b is high, MRC holds compare at vss, and while ready is low, MRT holds trip at vdd. A 5 um square MIM on ready (CRD) keeps it low on a fast ramp and delays the release by a few microseconds. The delay is needed because the pair's gates couple hold to vdd, so a 10 us ramp leaves hold about 100 mV above ref when rx_bias starts, and the rectifier needs about 3 us to pull it back (power_up at tt, traced). Once the bias is up the detector draws only leakage, but at ff_hot the short MRI leaks about 29 nA into MRJ (wake_trip, i_shifter_dc_na 68.7 against 39.2 nA with MRI at 0.5 um length, which released too early and woke during the 10 us ramp at ff_hot).
 
 While wake_clr is high an NMOS holds compare at vss and a PMOS holds the second stage's output at vdd, so wake falls within a few nanoseconds. With hold at ref the output side of the mirror holds compare in triode, 13 to 23 mV above vss at every corner, so vss is within a few UT of its resting level and a burst after wake_clr decides no slower than a first one (see the design note).
 
