@@ -47,3 +47,7 @@ From the differences, the pair at 40 um2 adds about 1.3 mV and the load at 12 an
 ## Pair well on the tail
 
 With the pair's well on its tail (commit 7bd28a4), a 10 us supply ramp woke the receiver at every corner (power_up, nominal). The tail jumps from about 0.6 V to 1.4 V when rx_bias starts, and the 40 um2 gate of MA, whose capacitance to its well is larger than the hold capacitor, carried hold 365 mV above ref at tt just as the bias detector let go. The well is back on vdd. That still lifts hold about 100 mV during the ramp, so the detector now releases only once ready has climbed past a skewed inverter's 1.1 V on a 5 um square MIM, about 4 us after rx_bias starts at tt, by which time the rectifier has brought hold back below ref.
+
+## Open: wake during a 1 ms ramp
+
+The level-based detector did not cure the slow ramp. With the cell of commit e9e6e4f, a copy of power_up with a 1 ms ramp (build/ramp1ms_tt and build/ramp1ms_ff_hot, plain ngspice on the netlists of the power_up run, tran 5n 1010u) still showed one wake edge during the ramp at tt (wake peak 1.39 V) and at ff_hot (1.29 V). Those runs saved only the pins, so we have not yet seen which node lets go. The next run should save ready, ready_b, compare and trip.
