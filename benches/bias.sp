@@ -35,7 +35,7 @@ xll3 bl3 bl3 ll3 ll3 sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 
 .control
 set num_threads=1
-save i(vcell1) i(vr1) i(vl1) i(vr2) i(vl2) i(vr3) i(vl3)
+save i(vcell1) i(vr1) i(vl1) i(vr2) i(vl2) i(vr3) i(vl3) v(vdd1) v(vdd2)
 
 * The step is capped at 0.25 us because the loop rings for a few microseconds after the 10 us ramp:
 * a 1 us cap moved startup_10us_error_pct by up to 3.7 points against 0.25 us, which is within 0.3 of 0.1 us
@@ -62,6 +62,16 @@ meas tran ir2_after find ir2 at=1.02m
 meas tran ir2_dc avg ir2 from=1.7m to=1.8m
 let startup_1ms_error_pct = 100*abs(ir2_after/ir2_dc - 1)
 echo "startup_1ms_error_pct = $&startup_1ms_error_pct"
+
+* supply at which bias_r first rises to 90% of its settled value on each ramp
+let i90_10us = 0.9*i_bias_r_na
+let i90_1ms = 0.9*ir2_dc
+meas tran t90_10us when ir1=i90_10us rise=1
+meas tran t90_1ms when ir2=i90_1ms rise=1
+meas tran vdd_90pct_10us_v find v(vdd1) at=t90_10us
+meas tran vdd_90pct_1ms_v find v(vdd2) at=t90_1ms
+echo "vdd_90pct_10us_v = $&vdd_90pct_10us_v"
+echo "vdd_90pct_1ms_v = $&vdd_90pct_1ms_v"
 
 * supply ratio: x3's supply swept at the corner's process and temperature
 dc v3 1.62 1.98 0.01

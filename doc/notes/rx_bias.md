@@ -30,3 +30,29 @@ The bias bench capped the transient step at 1 us. After the 10 us ramp the loop 
 ## Still open
 
 The reference draws 22.6 nA at tt against 5 nA in the standby budget. A start-up that injects a bounded current, rather than driving ng from vdd, would leave less overshoot to ring out and could let the loop run nearer 15 nA.
+
+## Starting lower in the ramp (open)
+
+The power-up budget wants bias_r at 90% of its settled value by the time vdd passes 1.3 V, on a 10 us and on a 1 ms ramp. The bench now prints that supply as vdd_90pct_10us_v and vdd_90pct_1ms_v. On the cell of d286f71 the 1 ms figure reads 1.52 V at tt, 1.43 V at ss_cold, 1.67 V at ff_hot and 1.34 V at ff, 1.62 V, 70 C (`signoff sim signoff/beawick.toml bias --corner C -j 2`, no samples).
+
+### Cause
+
+It is not headroom. A .dc sweep of the loop down from the corner's vdd keeps bias_r near its plateau down to 1.2 V at tt, 1.3 V at ss_cold and 1.1 V at ff_hot. Above that knee bias_r rises by about 40% per volt, and at ff_hot the settled value is read at 1.98 V, so the 90% point lands at 1.67 V. The slope comes from drains that follow vdd while their partners' do not. MNA and MNC (drains on pa and pg) drift against the diode MNB by 6 to 7% from 1.4 to 2.0 V at tt, MP4's source-drain voltage follows vdd, and MOR and MOL drift against MND by 7%.
+
+### Cuts
+
+These ran as scratch decks (build/x, not kept) made of the bias bench's own header, `.spiceinit` and loads, with a 10 us and a 1 ms ramp and a .dc sweep, seed 1, no mismatch, each a change to the cell of d286f71. e10 is the bench's startup_10us_error_pct and v90 the 1 ms figure.
+
+| Cut | v90 tt / ff_hot, V | e10 tt / ff_hot | Verdict |
+|---|---|---|---|
+| d286f71 as it stands | 1.52 / 1.67 | 1.6% / 2.5% | reference |
+| loop mirror L 8 to 16 um | 1.52 / 1.67 | 20.3% / 26.8% | no gain, slow |
+| output mirror L 4 to 8 um | 1.51 / 1.66 | 5.6% / 1.9% | no gain, bias_r not at 90% by the end of the 10 us ramp |
+| cascode on MP4 (pfet_01v8_hvt 2 x 1/1 um, gate on pg) | 1.49 / 1.61 | 3.3% / 1.0% | small gain, own current 20.8 nA at tt |
+| the cascode, every NMOS mirror device as a self-cascode (top 4/1 um per unit) | 1.36 / 1.32 | 17.3% / 29.9% | slope fixed, start-up far too slow, bias_r 3.25 nA at tt |
+| the cascode, loop mirror only as a self-cascode (top 4/1 um) | 1.37 / 1.35 | 13.7% / 23.2% | the loop mirror carries most of the slope |
+| the cascode, output mirror only as a self-cascode (top 4/1 um) | 1.46 / 1.46 | 6.6% / 1.6% | not at 90% by the end of the 10 us ramp at tt |
+| the cascode, loop mirror self-cascode with small tops (1/0.5 um) | 1.48 / 1.46 | 2.2% / 9.0% | too little gain, ff_hot marginal |
+| the same with the output mirror too (1/0.5 um) | 1.48 / 1.43 | 2.4% / 9.5% | too little gain, ff_hot marginal |
+
+A self-cascoded loop mirror flattens the slope, but its top devices load ng, the loop settles more slowly and the 10 us start-up fails. The next cut should keep MNA's and MNC's drains still without adding gate area on ng, for example a cascode on those two drains biased from the pair's side, together with the cascode on MP4, and then check the 10 us start-up and the 20-sample spread at every corner.
