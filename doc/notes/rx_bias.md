@@ -57,4 +57,4 @@ These ran as scratch decks (build/x, not kept) made of the bias bench's own head
 
 A self-cascoded loop mirror flattens the slope, but its top devices load ng, the loop settles more slowly and the 10 us start-up fails. The next cut should keep MNA's and MNC's drains still without adding gate area on ng, for example a cascode on those two drains biased from the pair's side, together with the cascode on MP4, and then check the 10 us start-up and the 20-sample spread at every corner.
 
-With this cell, `signoff sim signoff/beawick.toml power_up --corner ss_cold --out build/pu` gave wake_edges 0 and wake_time_us 7.99 (power_up_wake missed, 5 us allowed). That time is a crossing at 19.99 us, 10 ns before the run ends, and hold sat 275 mV below its rise at 20 us (hold_rise_end_mv -275.44), so the burst did not wake the receiver within the run.
+With this cell, `signoff sim signoff/beawick.toml power_up --corner ss_cold --out build/pu` gave wake_edges 0 and wake_time_us 7.99 (power_up_wake missed, 5 us allowed). That time is a crossing at 19.99 us, 10 ns before the run ends, and the hold's rise read -275 mV at 20 us (hold_rise_end_mv -275.44), so the burst did not wake the receiver within the run.
