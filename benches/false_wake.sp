@@ -10,7 +10,9 @@ Beawick wake path, 100 mV burst held to the end
 
 * supply: 50 MHz square ripple with 1 ns edges, centred on vdd
 vsupply vdd_dc 0 {vdd}
-vripple vdd_ripple vdd_dc pulse({-ripple/2} {ripple/2} {ripple_phase*20n} 1n 1n 9n 20n)
+* Without ripple the source gets one period, because its edges every 10 ns would otherwise
+* set breakpoints through the trip finder's 2.8 ms ramp
+vripple vdd_ripple vdd_dc pulse({-ripple/2} {ripple/2} {ripple_phase*20n} 1n 1n 9n {ripple > 0 ? 20n : 1})
 rsupply vdd_ripple vdd 0.5
 
 * burst from 0.2 us, one wavelet every 50 ns, alternating in sign
