@@ -48,12 +48,12 @@ C {lab_pin.sym} 380 600 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 420 630 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {mirror load, 8 um2. Its gates set how fast sense follows hold, so area here trades offset for decision time} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLB W=5.8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MLB W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l25 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 780 600 0 0 {name=l26 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 820 630 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1.45 times MLA, which puts the trip near 26 mV at every corner} 740 490 0 0 0.2 0.2 {}
+T {1.5 times MLA; 1.45 left a 100 mV burst 9.3 mV under the trip in one of 20 samples at ss_cold, 1.55 cost 5 mV on the 250 mV side at ff_hot} 740 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l29 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 1180 600 0 0 {name=l30 sig_type=std_logic lab=compare}

@@ -51,3 +51,7 @@ With the pair's well on its tail (commit 7bd28a4), a 10 us supply ramp woke the 
 ## Open: wake during a 1 ms ramp
 
 The level-based detector did not cure the slow ramp. With the cell of commit e9e6e4f, a copy of power_up with a 1 ms ramp (build/ramp1ms_tt and build/ramp1ms_ff_hot, plain ngspice on the netlists of the power_up run, tran 5n 1010u) still showed one wake edge during the ramp at tt (wake peak 1.39 V) and at ff_hot (1.29 V). Those runs saved only the pins, so we have not yet seen which node lets go. The next run should save ready, ready_b, compare and trip.
+
+## Trip placement against the first-cut rectifier
+
+With the first-cut rectifier, the second cut's mirror ratio of 1.45 put the trip so low that the 100 mV side failed in one sample: worst trip less H100 of 9.3 mV at ss_cold, sample 13 (`signoff sim signoff/beawick.toml false_wake --corner ss_cold --samples 20`, commit d87e995). At ff_hot the same cut gave a worst margin_250_mv of 2.1 mV and 7 of 40 wake times over 5 us. A ratio of 1.55 moved the trip by about 5 mV, which gave 14.2 mV on the 100 mV side at ss_cold but -2.8 mV on the 250 mV side at ff_hot, with 27 of 40 wake times over 5 us (same benches, 20 samples). The trip moves more than n·UT·ln of the ratio, because the second stage's threshold adds to it. The ratio is now 1.5.

@@ -35,3 +35,7 @@ The coupling capacitor dominates the pump node, so with the clamp diode carrying
 ## Bias stacks
 
 The stacks of diodes from vdd followed the corner by a factor of 300 and nothing woke at ss_cold. The cell now takes its current from rx_bias through its `bias` port.
+
+## Second cut: three times the diode area
+
+For the second cut's mismatch budget (sigma of the trip less the resting hold at most 3 mV) the four LVT diodes went from 4/1 um to 6/2 um (three times the area) and the pump MIM from 10 to 13 um square, with the level shifter's second cut in place. Over 20 samples at ff_hot (`signoff sim signoff/beawick.toml wake --corner ff_hot --samples 20`, tree of commit 595e2f7 with that change) the nominal rise 3.6 us into a 250 mV burst fell from 44.1 mV to 25.6 mV, every sample's margin_250_mv came out under 10 mV (worst -6.4 mV), and 36 of the 40 wake times missed 5 us. This is the same loss as the 20/1 um trial above, only smaller. The diodes stay at 4/1 um. A rectifier that keeps its rise with larger diodes needs the diode capacitance kept off the pump and hold nodes, or an offset-cancelled comparison, and neither is built yet.
