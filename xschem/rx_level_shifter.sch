@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {takes the port current from rx_bias, short so the port charges little gate at start-up} -60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MT W=4 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MT W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 420 330 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 300 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {tail, four units of MB1; sets how fast sense follows hold} 340 190 0 0 0.2 0.2 {}
+T {tail, four units of MB1 as single-finger devices: the kit bins W 4 nf 4 at L 1 to 1.2 nA for 32 nA} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MT2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l10 sig_type=std_logic lab=bias}
@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l34 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 930 0 0 {name=l35 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 20 900 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {second stage load, half the port current} -60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MG3 W=8 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MG3 W=1 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 900 0 0 {name=l38 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 420 930 0 0 {name=l39 sig_type=std_logic lab=boost_a}
