@@ -341,3 +341,37 @@ The receiver as built for corners, the drawn core, the model and the flow was re
      - serious
      - the wake_window bench is folded into the wake runs, mismatch runs only on the plain variants, and the wake run ends at its second wake
      - the clean-clone CI time in the README
+
+The second-cut wake path as designed (the level shifter's second cut beside the first cut's rectifier, with the mirror at 1.55) was then read by one fresh reviewer, who got only the specification, the plan's wake path budgets, the design description, the three netlists and the wake benches, and ran ngspice on copies with the kit's binned models. Its findings follow as K1 to K6, each with what came of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - K1 with the kit's binned models, the tail MT (pfet_01v8 W 4 um in 4 fingers at L 1 um) mirrors 1.23 nA where four single devices give 32 nA, and at ss the model check stops on it
+     - serious in the binned models
+     - MT and the generator's MG3 are now single-finger units; the continuous models that sign-off simulates gave the same currents before and after (wake_trip, 44.2 nA at tt both ways), so no figure moved
+     - wake_trip at every corner
+   * - K2 at ff_hot the window misses under mismatch: three of six seeds leave the 250 mV hold less than 10 mV over the trip, and the four 4/1 um diodes alone give 4.4 mV of sigma
+     - serious
+     - open: three times the diode area lost the rise (design note on the rectifier, second cut); the mirror went back from 1.55 to 1.5; wake_margin_250 stays pending
+     - wake over 20 samples at every corner (rows wake_margin_250, wake_time)
+   * - K3 at ff_hot two of six seeds never wake on the burst that starts during DISCHARGE, and their first bursts wake after 4.6 us; the decision node is back at its resting level 80 ns after wake_clr, so the slow part is the hold
+     - serious
+     - open with K2: the rectifier's settling budget is not met yet; wake_time stays pending
+     - wake over 20 samples (row wake_time)
+   * - K4 after a 10 us ramp at ss_cold a burst does not wake within 8 us; ready crosses the detector's threshold 4.4 us into the burst, and the plan's start-up boost is not built
+     - serious
+     - open: power_up_wake stays pending; the boost is not in this cut
+     - power_up at every corner (rows power_up_wake, power_up_slow_wake)
+   * - K5 the design description gave the mirror as 1.45 and the trip as 25 to 26 mV while the netlist had 1.55, and quoted a decision of about 1 us
+     - minor
+     - the description now gives the mirror of 1.5 and the trip and decision of the wake_trip runs of this netlist
+     - wake_trip
+   * - K6 at ff_hot the detector inverter's short PMOS (MRI, L 0.15 um) leaks tens of nanoamperes with its gate near vdd
+     - minor
+     - open: a 0.5 um MRI of the same strength released too early and woke the receiver during a 10 us ramp at ff_hot (power_up, nominal), so the short device stays; standby is specified at tt, where the receiver stays under its budget
+     - standby; power_up at ff_hot

@@ -56,7 +56,7 @@ wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the
 
 ## Level shifter
 
-The level shifter is of the input/output-monitoring kind. Its level converter is a pair of standard pfet_01v8 at 5/8 um in subthreshold, MA on hold and MB on ref, with their well on vdd and a mirror load of standard NMOS at 2 um length, MLA (4 um wide) and MLB (5.8 um wide). The decision node (compare) flips where the pair's currents are about 1 to 1.45, that is when hold is n·UT·ln 1.45 above ref plus the small offset of the second stage. The trip sits at 25 to 26 mV at every corner (wake_trip, nominal). The tail MT mirrors four times the 8 nA that rx_bias sinks from the `bias` port, and MT2 adds half a unit. A second stage (MN2 with a mirrored PMOS load) turns the decision into a rail-to-rail node, and a Schmitt trigger and two inverters drive wake.
+The level shifter is of the input/output-monitoring kind. Its level converter is a pair of standard pfet_01v8 at 5/8 um in subthreshold, MA on hold and MB on ref, with their well on vdd and a mirror load of standard NMOS at 2 um length, MLA (4 um wide) and MLB (6 um wide). The decision node (compare) flips where the pair's currents are about 1 to 1.5, that is when hold is n·UT·ln 1.5 above ref plus the small offset of the second stage. With nominal devices the trip is 27.9, 27.7 and 28.3 mV at ss_cold, tt and ff_hot, and the decision at an overdrive of 4 sigma (26.8 mV with the first cut's 6.7 mV sigma) takes 1.55, 1.44 and 1.44 us (wake_trip on the tree of commit e63d99f, no samples). The tail MT is four single-finger units of the port's diode MB1, and MT2 adds half a unit. A second stage (MN2 with a mirrored PMOS load) turns the decision into a rail-to-rail node, and a Schmitt trigger and two inverters drive wake.
 
 The first cut used LVT devices for the pair. A run of 20 single devices of each kind at tt (a deck under build/, each device diode-connected at 0.4 nA per um of width) gave a Pelgrom coefficient of about 11.5 mV·um for pfet_01v8_lvt against about 5.3 mV·um for pfet_01v8, so the standard device matches twice as well on the same area. The same runs gave about 3 mV·um for nfet_01v8 at 2 um width or more and noticeably worse for 1 um and 0.42 um widths, which is why the load is short and wide.
 
