@@ -30,13 +30,13 @@ C {lab_pin.sym} 780 300 0 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 820 330 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 300 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {half a unit more, the rest of the 45 nA budget} 740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MA W=5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MA W=5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 300 0 0 {name=l14 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1220 330 0 0 {name=l15 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {input pair, 40 um2 for about 1.3 mV of offset. Standard Vt matches twice as well per area as LVT, and the well on vdd, since a well on the tail kicks hold by the tail step at start-up} 1140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MB W=5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input pair, 20 um2 for about 1.8 mV of offset; 40 um2 loaded hold with more gate than its own MIM and slowed the rise. Standard Vt matches twice as well per area as LVT, and the well on vdd, since a well on the tail kicks hold by the tail step at start-up} 1140 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MB W=5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=compare}
