@@ -342,7 +342,7 @@ The receiver as built for corners, the drawn core, the model and the flow was re
      - the wake_window bench is folded into the wake runs, mismatch runs only on the plain variants, and the wake run ends at its second wake
      - the clean-clone CI time in the README
 
-The second-cut wake path as designed (the level shifter's second cut beside the first cut's rectifier, with the mirror at 1.55) was then read by one fresh reviewer, who got only the specification, the plan's wake path budgets, the design description, the three netlists and the wake benches, and ran ngspice on copies with the kit's binned models. Its findings follow as K1 to K6, each with what came of it.
+The second-cut wake path as designed (the level shifter's second cut beside the first cut's rectifier, with the mirror at 1.55) was read by one fresh reviewer, who got only the specification, the plan's wake path budgets, the design description, the three netlists and the wake benches, and ran ngspice on copies with the kit's binned models. Its findings follow as K1 to K6, each with what came of it.
 
 .. list-table::
    :header-rows: 1
@@ -353,11 +353,11 @@ The second-cut wake path as designed (the level shifter's second cut beside the 
      - Covering run
    * - K1 with the kit's binned models, the tail MT (pfet_01v8 W 4 um in 4 fingers at L 1 um) mirrors 1.23 nA where four single devices give 32 nA, and at ss the model check stops on it
      - serious in the binned models
-     - MT and the generator's MG3 are now single-finger units; the continuous models that sign-off simulates gave the same currents before and after (wake_trip, 44.2 nA at tt both ways), so no figure moved
+     - MT and the generator's MG3 are now single-finger units; the continuous models that sign-off simulates gave the same currents before and after, so no figure moved (wake_trip at tt: 44.2 nA in the second cut both ways, 36.5 nA in the first cut as before)
      - wake_trip at every corner
    * - K2 at ff_hot the window misses under mismatch: three of six seeds leave the 250 mV hold less than 10 mV over the trip, and the four 4/1 um diodes alone give 4.4 mV of sigma
      - serious
-     - open: three times the diode area lost the rise (design note on the rectifier, second cut); the mirror went back from 1.55 to 1.5; wake_margin_250 stays pending
+     - open: three times the diode area lost the rise (design note on the rectifier, second cut); a smaller pair (5/4 um) and a mirror of 1.5 gave 4.0 mV worst and 7 of 20 samples under 10 mV at ff_hot, but the cut was taken out because the model no longer fitted (design note on the level shifter); wake_margin_250 stays pending
      - wake over 20 samples at every corner (rows wake_margin_250, wake_time)
    * - K3 at ff_hot two of six seeds never wake on the burst that starts during DISCHARGE, and their first bursts wake after 4.6 us; the decision node is back at its resting level 80 ns after wake_clr, so the slow part is the hold
      - serious
@@ -369,9 +369,9 @@ The second-cut wake path as designed (the level shifter's second cut beside the 
      - power_up at every corner (rows power_up_wake, power_up_slow_wake)
    * - K5 the design description gave the mirror as 1.45 and the trip as 25 to 26 mV while the netlist had 1.55, and quoted a decision of about 1 us
      - minor
-     - the description now gives the mirror of 1.5 and the trip and decision of the wake_trip runs of this netlist
+     - moot once the second cut was taken out; the description gives the first cut again
      - wake_trip
    * - K6 at ff_hot the detector inverter's short PMOS (MRI, L 0.15 um) leaks tens of nanoamperes with its gate near vdd
      - minor
-     - open: a 0.5 um MRI of the same strength released too early and woke the receiver during a 10 us ramp at ff_hot (power_up, nominal), so the short device stays; standby is specified at tt, where the receiver stays under its budget
+     - moot once the second cut was taken out, since the first cut has no such detector; a 0.5 um MRI of the same strength had released too early and woken the receiver during a 10 us ramp at ff_hot (power_up, nominal)
      - standby; power_up at ff_hot

@@ -141,26 +141,15 @@ def wake_path(work):
     if set(rises) != {round(b, 6) for b in BURSTS_V}:
         raise BenchError(f"wake_path ran bursts of {sorted(rises)} V, not {BURSTS_V}")
 
-    # The level shifter's decision kicks hold through the gates of its pair, so each rise is
-    # read on the slot-pair means before wake rises.
-    settled, traces = {}, {}
-    for amplitude, (rest, _, _) in rises.items():
-        times, means = slot_means(work / f"hold_{amplitude:g}.dat")
-        before = times < wakes[amplitude] - BURST_START_S - SLOT_PAIR_S
-        times, means = times[before], means[before] - rest
-        if len(times) < 6:
-            raise BenchError(f"wake rose {wakes[amplitude]} s into the {amplitude} V run, "
-                             "too early to read the hold's rise")
-        middle = np.interp(times[-1] / 2, times, means)
-        settled[amplitude] = model.settled_from_two(middle, means[-1], times[-1] / 2)
-        traces[amplitude] = (times, means)
-
+    settled = {amplitude: model.settled_from_two(middle - rest, end - rest, HOLD_MID_S - BURST_START_S)
+               for amplitude, (rest, middle, end) in rises.items()}
     high = round(max(BURSTS_V), 6)
-    times, trace = traces[high]
-    share, fast_tau, slow_tau, error = model.fit_hold_shape(times, trace, settled[high])
-    return dict(rest=rises[high][0], settled=settled, fast_share=share, fast_tau=fast_tau,
+    rest = rises[high][0]
+    times, means = slot_means(work / f"hold_{high:g}.dat")
+    share, fast_tau, slow_tau, error = model.fit_hold_shape(times, means - rest, settled[high])
+    return dict(rest=rest, settled=settled, fast_share=share, fast_tau=fast_tau,
                 slow_tau=slow_tau, fit_error=error, peak_ratio=peaks[high] / high,
-                wake_at=wakes[high], times=times, trace=trace)
+                wake_at=wakes[high], times=times, trace=means - rest)
 
 
 def slot_means(path):

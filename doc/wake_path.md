@@ -56,17 +56,13 @@ wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the
 
 ## Level shifter
 
-The level shifter is of the input/output-monitoring kind. Its level converter is a pair of standard pfet_01v8 at 5/8 um in subthreshold, MA on hold and MB on ref, with their well on vdd and a mirror load of standard NMOS at 2 um length, MLA (4 um wide) and MLB (6 um wide). The decision node (compare) flips where the pair's currents are about 1 to 1.5, that is when hold is n·UT·ln 1.5 above ref plus the small offset of the second stage. With nominal devices the trip is 27.9, 27.7 and 28.3 mV at ss_cold, tt and ff_hot, and the decision at an overdrive of 4 sigma (26.8 mV with the first cut's 6.7 mV sigma) takes 1.55, 1.44 and 1.44 us (wake_trip on the tree of commit e63d99f, no samples). The tail MT is four single-finger units of the port's diode MB1, and MT2 adds half a unit. A second stage (MN2 with a mirrored PMOS load) turns the decision into a rail-to-rail node, and a Schmitt trigger and two inverters drive wake.
+The level shifter is of the input/output-monitoring kind. Its level converter is a pair of pfet_01v8_lvt at 10/2 um in subthreshold, MA on hold and MB on ref, with a mirror load of standard NMOS whose output side MLB is twice its input side MLA. The decision node (compare) flips where the pair's currents are 1 to 2, that is when hold is n·UT·ln 2 above ref, close to 29 mV at every corner (wake bench). The tail MT mirrors three times the 8 nA that rx_bias sinks from the `bias` port, as three single-finger devices, because the kit's binned models give a multi-finger pfet_01v8 with 1 um fingers at L = 1 um a fraction of its current (the generator's MG3 is eight units for the same reason). A second stage (MN2 with a mirrored PMOS load) turns the decision into a rail-to-rail node, and a Schmitt trigger and two inverters drive wake.
 
-The first cut used LVT devices for the pair. A run of 20 single devices of each kind at tt (a deck under build/, each device diode-connected at 0.4 nA per um of width) gave a Pelgrom coefficient of about 11.5 mV·um for pfet_01v8_lvt against about 5.3 mV·um for pfet_01v8, so the standard device matches twice as well on the same area. The same runs gave about 3 mV·um for nfet_01v8 at 2 um width or more and noticeably worse for 1 um and 0.42 um widths, which is why the load is short and wide.
+The current generator adds up to about 64 nA to the tail, and only while the decision is high and wake is still low. MG1 is a wide LVT NMOS whose gate is the decision node itself, so the boost starts while compare is still a few hundred millivolts below any logic threshold. The tail then grows, the imbalance grows with it and compare runs away to the tail voltage. MG2 is gated by the inverted output and turns the generator off once wake is high. At rest in either state the generator draws only leakage.
 
-Area on the mirror load costs decision time. The load's gates sit on node sense, which follows hold with a time constant of their capacitance times n·UT over MA's current, so every doubling of the load area slows the decision by roughly the same factor as halving the tail current. At the 45 nA budget of the cell we stopped at 8 and 12 um2 (see the design note).
+A bias detector holds the decision low until the cell's own bias is up. MRP1 copies a quarter of the port current into the diode MRD, and MRN, four times MRD, pulls ready_b down against MRP2, another quarter. A 3 um square MIM carries ready_b up with vdd, and while it is high MRC holds compare at vss. Without it compare floated to about 0.5 V during the ramp while the tail was still off, and wake rose at about 1.1 V of vdd. The tail, generator and second-stage mirrors on `bias` are 1 um long (2 um for MP2) for the same start-up reason as in the rectifier.
 
-The current generator adds up to about 64 nA to the tail, and only while the decision is high and wake is still low. MG1 is a short LVT NMOS (0.42/0.15 um) whose gate is the decision node itself, so the boost starts while compare is still a few hundred millivolts below any logic threshold. It is kept small because its gate loads compare. The tail then grows, the imbalance grows with it and compare runs away to the tail voltage. MG2 is gated by the inverted output and turns the generator off once wake is high. At rest in either state the generator draws only leakage.
-
-A bias detector holds the decision low and the second stage's output high until the cell's own bias is up, and it works by level. MRP1 copies the port current into node ready, against MRK, an off NMOS whose leakage holds ready at vss for as long as the port carries no current, however slow the ramp. Once rx_bias runs, the 8 nA copy lifts ready and the inverter MRI/MRJ, skewed to switch near 1.1 V, pulls ready_b down. While ready_b is high, MRC holds compare at vss, and while ready is low, MRT holds trip at vdd. A 5 um square MIM on ready (CRD) keeps it low on a fast ramp and delays the release by a few microseconds. The delay is needed because the pair's gates couple hold to vdd, so a 10 us ramp leaves hold about 100 mV above ref when rx_bias starts, and the rectifier needs about 3 us to pull it back (power_up at tt, traced). Once the bias is up the detector draws only leakage, but at ff_hot the short MRI leaks about 29 nA into MRJ (wake_trip, i_shifter_dc_na 68.7 against 39.2 nA with MRI at 0.5 um length, which released too early and woke during the 10 us ramp at ff_hot).
-
-While wake_clr is high an NMOS holds compare at vss and a PMOS holds the second stage's output at vdd, so wake falls within a few nanoseconds. With hold at ref the output side of the mirror holds compare in triode, 13 to 23 mV above vss at every corner, so vss is within a few UT of its resting level and a burst after wake_clr decides no slower than a first one (see the design note).
+While wake_clr is high an NMOS holds compare at vss and a PMOS holds the second stage's output at vdd, so wake falls within about 5 ns (wake bench, wake_fall_ns, at every corner).
 
 ### Relation to the source paper
 

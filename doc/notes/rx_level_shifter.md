@@ -55,3 +55,9 @@ The level-based detector did not cure the slow ramp. With the cell of commit e9e
 ## Trip placement against the first-cut rectifier
 
 With the first-cut rectifier, the second cut's mirror ratio of 1.45 put the trip so low that the 100 mV side failed in one sample: worst trip less H100 of 9.3 mV at ss_cold, sample 13 (`signoff sim signoff/beawick.toml false_wake --corner ss_cold --samples 20`, commit d87e995). At ff_hot the same cut gave a worst margin_250_mv of 2.1 mV and 7 of 40 wake times over 5 us. A ratio of 1.55 moved the trip by about 5 mV, which gave 14.2 mV on the 100 mV side at ss_cold but -2.8 mV on the 250 mV side at ff_hot, with 27 of 40 wake times over 5 us (same benches, 20 samples). The trip moves more than n·UT·ln of the ratio, because the second stage's threshold adds to it. The ratio is now 1.5.
+
+## Second cut taken out
+
+The fresh reading of the second cut found that the pair's 40 um2 of gate loaded hold with more capacitance than its own MIM, which slows the rise. With the pair at 5/4 um and the mirror at 1.5 (commit 2ac6b50) the nominal trip was 28.3, 27.8 and 27.9 mV at ss_cold, tt and ff_hot, and the decision at 26.8 mV of overdrive took 1.36, 1.25 and 1.21 us (wake_trip, no samples). Over 20 samples at ff_hot only 2 of 40 wake times missed 5 us (5 of 40 with the first cut) and the worst margin_250_mv was 4.0 mV with 7 samples under 10 mV (-0.2 mV and 10 with the first cut), from `signoff sim signoff/beawick.toml wake --corner ff_hot --samples 20` on that tree.
+
+The cut still had to leave the tree, because the behavioural model no longer fits the rectifier behind it. The model bench reads the hold's rise at 0.25 and 0.15 V of burst and finds n·UT from their ratio. With the second cut that ratio came out at 3.8 (60.2 and 15.9 mV, model_prediction at tt), above the 2.78 that the model's exponential diodes can give for those amplitudes, so model_mda and model_agreement lost their figures. Two causes showed in the traces. The decision kicks hold up by about 14 mV through the pair's gates when the generator lifts the tail, 3.4 us into the 0.25 V burst, and the settled value is extrapolated from a reading at 4.6 us. The 0.15 V rise is also still climbing at 4.6 us. Reading both rises on slot-pair means before wake gave 53.5 and 16.0 mV, a ratio of 3.35, which still does not fit, and the same reading failed on the first cut (53.6 and 16.4 mV), so it was not kept. The first cut stands, with its tail and generator mirrors as single-finger units (no figure moved in the continuous models that sign-off uses). The next cut needs the model's rectifier runs long enough to settle at both amplitudes, and a decision that does not move hold.
