@@ -117,8 +117,15 @@ The whole receiver sleeps on 92.7 nA at tt (standby): bias reference 22.6, recti
 
 ## Open problems
 
-- H250 - T misses 10 mV at ff_hot in 10 of 20 samples (wake_margin_250). A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply, and two more LVT diodes with body effect need about 0.9 V. An offset-cancelled comparison is the likely way on.
-- After the supply ramp, power_up_wake is missed at tt and ss_cold (no wake within 8 us). rx_bias delivers its current only once vdd passes about 1.5 V, and vb and the pump node then charge on MB2's 24 nA until about 27 us at tt, so hold sits below ref when the burst comes. A cut that primed vb during the ramp met the row at tt and ss_cold but missed it at ff_hot and was taken out (design note on the power-up wake). During the ramp wake stays low at every corner.
-- Under a 100 mV burst the hold takes about 5 us to reach 95% of its settled level at tt (a trace of false_wake, nominal), against the plan's 2 us at the lowest bias. It peaks 7 to 8 us into the burst and then sags by about 0.1 mV/us (hold sampled every microsecond to 10 us in a nominal false_wake run at each corner), so false_wake runs 8 us of burst and prints the slope of its last 2 us beside H100.
-- The level shifter draws 36.5 nA and the rectifier 29.9 nA at tt, against budgets of 25 nA and 10 nA. Standby is still under half its 200 nA limit.
-- wake_trip and wake take sigma from benches/trip_sigma.ctl, which holds the measured 6.7 mV of the first cut. The hold's time to this sample's trip plus 4 sigma is read on its mean over each 50 ns wavelet period, and with 26.8 mV of overdrive it is often not reached within 5 us at ff_hot (hold_at_overdrive_us reads 5.1 then).
+The plan's second cut of the wake path (sigma of the trip less the resting hold at most 3 mV, a trip flat or falling over temperature inside the window, settling within 2 us, a start-up boost) is not built yet. Three tries are recorded, and the first cut stands:
+- A rectifier with three times the diode area (6/2 um) and a 13 um pump MIM lost the rise. At ff_hot the nominal rise of a 250 mV burst fell from 44 to 26 mV, and 36 of 40 wake times over 20 samples missed 5 us (design note on the rectifier).
+- A level shifter with a standard-Vt pair, a wider mirror load and a level-based bias detector brought the trip's own sigma to about 3 mV and, with a 5/4 um pair, 2 of 40 wake times missed at ff_hot against 5 of 40 today. The model's rectifier fit then found no n·UT, so the cut was taken out (design note on the level shifter).
+- The reference starts its current too late on a slow ramp because its current rises with the supply, not because of headroom. Eight cuts of rx_bias did not flatten that slope without breaking the 10 us start-up (design note on the bias reference).
+
+The rows these leave open:
+- H250 - T misses 10 mV at ff_hot in about half of 20 samples (wake_margin_250), and wake_time misses 5 us in a few samples there, mostly for the burst that starts during DISCHARGE. A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply. The rise falls with the diodes' own capacitance, so area alone does not buy match. An offset-cancelled comparison is the likely way on.
+- After the supply ramp, power_up_wake is missed at tt and ss_cold (no wake within 8 us). vb and the pump node charge on MB2's 24 nA until about 27 us at tt, so hold sits below ref when the burst comes. A cut that primed vb during the ramp met the row at tt and ss_cold but missed it at ff_hot and was taken out (design note on the power-up wake). During a 10 us ramp wake stays low at every corner.
+- A 1 ms ramp raises wake during the ramp at tt and ff_hot, because the MIM-held start nodes see almost no current on so slow a ramp (power_up_slow).
+- Under a 100 mV burst the hold takes about 5 us to reach 95% of its settled level at tt (a trace of false_wake, nominal), against the plan's 2 us at the lowest bias. It peaks 7 to 8 us into the burst and then sags by about 0.1 mV/us, so false_wake runs 8 us of burst and prints the slope of its last 2 us beside H100.
+- The level shifter draws 36.5 nA and the rectifier 29.9 nA at tt. Standby is still under half its 200 nA limit.
+- wake_trip and wake take sigma from benches/trip_sigma.ctl, which holds the first cut's measured 6.7 mV. The hold's time to the sample's trip plus 4 sigma is read on its mean over each 50 ns wavelet period. With 26.8 mV of overdrive it is often not reached within 5 us at ff_hot, and the bench then reads 5.1 us.
