@@ -102,8 +102,8 @@ sweeps: all
 SIGNOFF_OUT ?= build/signoff/beawick
 WINDOW_RUN ?= the sign-off run in $(SIGNOFF_OUT)
 window:
-	tclsh doc/collect_runs.tcl $(SIGNOFF_OUT)/spec/false_wake hold_final_mv trip_mv hold_rest_mv margin_100_mv trip_over_rest_mv > doc/curves/window_100.csv
-	tclsh doc/collect_runs.tcl $(SIGNOFF_OUT)/spec/wake hold_rise_mv trip_mv hold_rest_mv margin_250_mv > doc/curves/window_250.csv
+	tclsh doc/collect_runs.tcl --samples $(SIGNOFF_OUT)/spec/false_wake hold_final_mv trip_mv hold_rest_mv margin_100_mv trip_over_rest_mv > doc/curves/window_100.csv
+	tclsh doc/collect_runs.tcl --samples $(SIGNOFF_OUT)/spec/wake hold_rise_mv trip_mv hold_rest_mv margin_250_mv > doc/curves/window_250.csv
 	tclsh doc/window_table.tcl doc/curves/window_100.csv doc/curves/window_250.csv "$(WINDOW_RUN)" README.md doc/wake_path.md
 
 plots:

@@ -1,15 +1,21 @@
 #!/usr/bin/env tclsh
 # Collects figures from the run folders of one bench into CSV on stdout.
-# usage: tclsh doc/collect_runs.tcl BENCH_FOLDER FIGURE...
+# usage: tclsh doc/collect_runs.tcl [--samples] BENCH_FOLDER FIGURE...
+# --samples takes only the mismatch samples, not the nominal runs or the variants
 
+set pattern *
+if {[lindex $argv 0] eq "--samples"} {
+  set pattern *_sample_*
+  set argv [lrange $argv 1 end]
+}
 if {[llength $argv] < 2} {
-  puts stderr "usage: tclsh doc/collect_runs.tcl BENCH_FOLDER FIGURE..."
+  puts stderr "usage: tclsh doc/collect_runs.tcl [--samples] BENCH_FOLDER FIGURE..."
   exit 2
 }
 set folder [lindex $argv 0]
 set figures [lrange $argv 1 end]
 
-set runs [lsort -dictionary [glob -nocomplain -type d -directory $folder *]]
+set runs [lsort -dictionary [glob -nocomplain -type d -directory $folder $pattern]]
 if {$runs eq ""} {
   puts stderr "no run folders in $folder"
   exit 1
