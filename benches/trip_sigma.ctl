@@ -1,4 +1,4 @@
 *ng_script
-* Sigma of the trip less the resting hold over 20 samples, worst corner, from the wake
-* runs of the sign-off named in doc/wake_path.md
+* Sigma of the trip less the resting hold over 20 samples, worst corner, from the false_wake
+* samples of the sign-off run named in the README's window table
 let sigma_trip = 6.7e-3
