@@ -114,6 +114,8 @@ The receiver's area is estimated at about 0.034 mm2. The three drawn cells take 
 
 Every bench drives rx_in through the same channel (`benches/channel.sp`): a step with 0.5 ns edges behind 50 ohm, coupled through 1 pF into a 10 nH, 9 pF, 160 ohm tank. The end of the step's edge reinforces the ringing, so the second lobe is the largest. Amplitude is the largest excursion at rx_in with the receiver removed, and the channel constant `kchan` is 0.0649 V per volt of step. A 100 mV wavelet thus has lobes of about +82, -100 and +72 mV. The `channel-amplitude` test of `make test` checks the constant against an antenna-only run within 2 mV.
 
+The transmitter must stop its wake burst when it sees wake, before the chain arms at the ninth gated clock edge after wake, because every wavelet that reaches rx_in after that is taken as data and toggles rx_data.
+
 ## Tools
 
 The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl with tcllib, Python 3 with NumPy (the behavioural model), GNU make, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `make plots` also needs matplotlib. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until every row is met, the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is open.
