@@ -375,3 +375,20 @@ The second-cut wake path as designed (the level shifter's second cut beside the 
      - minor
      - moot once the second cut was taken out, since the first cut has no such detector; a 0.5 um MRI of the same strength had released too early and woken the receiver during a 10 us ramp at ff_hot (power_up, nominal)
      - standby; power_up at ff_hot
+
+Power-down and return
+---------------------
+
+These cases power the receiver down for 10 us after it has settled and bring it back, which the bias and power_up benches, starting every run from 0 V, do not do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - L1 on a 1 ms return ramp rx_bias stays near zero current at tt and ss_cold, because its start-up node s keeps about 0.45 V through the power-down
+     - serious
+     - MS4 and MS5 empty s and ng into vss while vdd is down
+     - power_cycle (power_cycle_slow_bias, power_cycle_slow_wake)

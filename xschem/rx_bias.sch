@@ -151,3 +151,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CS model=cap_mim_m3_1 W=6 L
 C {lab_pin.sym} 400 1470 0 0 {name=l101 sig_type=std_logic lab=s}
 C {lab_pin.sym} 400 1530 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {start-up: holds s low during the ramp} 340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MS4 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l103 sig_type=std_logic lab=s}
+C {lab_pin.sym} 780 1500 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1530 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1500 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {start-up: empties s once vdd falls below it, so a return ramp starts like the first; LVT and W 2 to reach under 0.1 V in 10 us at ss_cold} 740 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MS5 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l107 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1180 1500 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1530 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l110 sig_type=std_logic lab=vdd}
+T {start-up: empties ng the same way, so the loop is off when the supply returns} 1140 1390 0 0 0.2 0.2 {}

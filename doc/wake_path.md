@@ -21,26 +21,28 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 
 **Outputs.** MPO (W 1 um, L 12 um) copies about a sixth of branch A, 1.9 nA, into the output diode MND (nfet_01v8, 1/4 um). bias_r is two of these units (MOR) and bias_l four (MOL). Both sink into their consumer's diode-connected PMOS. The output mirror is outside the loop, but node no still has to settle within the ramp's 20 us, so its devices are kept short. With L 8 um the 10 us start-up read 11.4% at ss_cold, against 4.1% with L 4 um.
 
-**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s to vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. Running, the start-up draws only the leak, 1.7 pA at tt and 40 pA at ff_hot. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once before it settles.
+**Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s towards vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once before it settles.
+
+The start-up needs s and ng near vss when vdd returns. CS would otherwise hold s about half a volt up after a power-down, clamped there by MS2's drain junction, and ng would keep about 0.35 V on the mirror's gates, so that on a slow return ramp the loop runs weakly from the start, MS2 lifts s with vdd and MS1 never gets its gate drive. Two LVT PMOS with their gates on vdd empty these nodes into vss once vdd falls below them, MS4 (2/0.35 um) on s and MS5 (1/0.35 um) on ng. After 1 us down and 10 us at 0 V, s is back at 4 mV at tt, 98 mV at ss_cold and under 1 mV at ff_hot (power_cycle bench, nominal). Running, MS4 leaks enough to take MS2's copy current, so s sits a little under vdd (0.2 V under at ff_hot, where MS1 still stays off). That copy is most of the start-up's own current, about 3.3 nA at tt and 5.2 nA at ff_hot.
 
 | Figure (bench bias) | tt | ss_cold | ff_hot | ff, 1.62 V, 70 C |
 |---|---|---|---|---|
-| bias_r, nA | 4.12 | 4.00 | 3.74 | 3.28 |
-| bias_l, nA | 8.20 | 7.95 | 7.44 | 6.54 |
-| supply ratio bias_r / bias_l, 1.62 to 1.98 V | 1.149 / 1.149 | 1.158 / 1.158 | 1.137 / 1.138 | 1.137 / 1.138 |
-| reference's own current from vdd, start-up included, nA | 22.6 | 21.0 | 21.8 | 20.0 |
-| bias_r 20 us after a 10 us ramp, off its settled value | 1.6% | 4.1% | 2.5% | 0.28% |
-| bias_r 20 us after a 1 ms ramp, off its settled value | 0.05% | 0.05% | 0.07% | 0.08% |
-| vdd where bias_r first reaches 90% of its settled value, 10 us ramp (`vdd_90pct_10us_v`), V | 1.30 | 1.36 | 1.18 | 1.17 |
-| the same on the 1 ms ramp (`vdd_90pct_1ms_v`), V | 1.52 | 1.43 | 1.67 | 1.34 |
+| bias_r, nA | 4.12 | 4.00 | 3.74 | 3.29 |
+| bias_l, nA | 8.21 | 7.96 | 7.45 | 6.55 |
+| supply ratio bias_r / bias_l, 1.62 to 1.98 V | 1.149 / 1.149 | 1.158 / 1.158 | 1.138 / 1.138 | 1.138 / 1.138 |
+| reference's own current from vdd, start-up included, nA | 25.9 | 21.0 | 27.0 | 24.8 |
+| bias_r 20 us after a 10 us ramp, off its settled value | 1.3% | 4.0% | 2.8% | 0.01% |
+| bias_r 20 us after a 1 ms ramp, off its settled value | 0.05% | 0.05% | 0.09% | 0.09% |
+| vdd where bias_r first reaches 90% of its settled value, 10 us ramp (`vdd_90pct_10us_v`), V | 1.30 | 1.34 | 1.18 | 1.18 |
+| the same on the 1 ms ramp (`vdd_90pct_1ms_v`), V | 1.52 | 1.43 | 1.66 | 1.34 |
 
-The columns come from `signoff sim signoff/beawick.toml bias --corner tt|ss_cold|ff_hot -j 2`, the last one with `--corner ff_hot --at vdd=1.62`, on the cell of commit d286f71 (the 90% rows were added to the bench afterwards and read the same cell).
+The columns come from `signoff sim signoff/beawick.toml bias --corner tt|ss_cold|ff_hot -j 2`, the last one with `--corner ff_hot --at vdd=1.62`, on the cell with MS4 and MS5.
 
 **Where the current arrives on a ramp.** The loop itself needs little headroom. Swept down from the corner's vdd, bias_r holds 3.56 nA at 1.2 V at tt, 3.79 nA at 1.3 V at ss_cold and 2.94 nA at 1.1 V at ff_hot, and collapses only below that, where pg (vdd less the chain's 1.25 V at tt) reaches vss and MNC leaves saturation. What holds the 90% point at 1.43 to 1.67 V on the slow ramp is the slope above the knee, about 40% per volt. At tt from 1.4 to 2.0 V, branch B rises by 10%, MNA/MNB goes from 4.00 to 4.26 and MNC/MNB from 1.93 to 2.06 (their drains follow vdd while MNB's is fixed), and MOR/MND goes from 2.04 to 2.19. bias_r therefore needs to be within 10% from 1.3 V to the corner's vdd, which at ff_hot is a slope under about 15% per volt, and not just a lower knee. On the 10 us ramp the start-up overshoot hides the slope (bias_r peaks at 12.7 to 16.6 nA), so that figure reads 1.17 to 1.36 V. The cuts tried so far are in doc/notes/rx_bias.md.
 
-Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 3.41 to 5.70 nA (sigma 0.61 nA, 14.7%) and bias_l from 6.74 to 11.22 nA (sigma 1.21 nA, 15.1%). The 10 us start-up stays within 3.3% in every sample, and the reference's own current ranges from 19.2 to 28.2 nA.
+Over 20 mismatch samples at tt (`--samples 20`), bias_r ranges from 3.41 to 5.70 nA (sigma 0.61 nA, 14.7%) and bias_l from 6.74 to 11.23 nA (sigma 1.20 nA, 14.6%). The 10 us start-up stays within 2.9% in every sample, and the reference's own current ranges from 21.8 to 32.0 nA.
 
-The reference draws 22.6 nA at tt against the 5 nA in the standby budget. We found no 1.8 V version near 15 nA whose 10 us start-up met its 10% bound at all three corners (design notes).
+The reference draws 25.9 nA at tt against the 5 nA in the standby budget. We found no 1.8 V version near 15 nA whose 10 us start-up met its 10% bound at all three corners (design notes).
 
 ## Rectifier
 

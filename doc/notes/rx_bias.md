@@ -29,7 +29,7 @@ The bias bench capped the transient step at 1 us. After the 10 us ramp the loop 
 
 ## Still open
 
-The reference draws 22.6 nA at tt against 5 nA in the standby budget. A start-up that injects a bounded current, rather than driving ng from vdd, would leave less overshoot to ring out and could let the loop run nearer 15 nA.
+The reference draws 22.6 nA at tt against 5 nA in the standby budget (25.9 nA since MS4 was added, see the note on the restart after a power-down). A start-up that injects a bounded current, rather than driving ng from vdd, would leave less overshoot to ring out and could let the loop run nearer 15 nA.
 
 ## Starting lower in the ramp (open)
 
