@@ -163,3 +163,9 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l108 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1530 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {start-up: empties ng the same way, so the loop is off when the supply returns} 1140 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MS6 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 0 {name=l111 sig_type=std_logic lab=no}
+C {lab_pin.sym} 1580 1500 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1530 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1500 0 0 {name=l114 sig_type=std_logic lab=vdd}
+T {empties the output diode's node the same way, so the outputs start from zero on a return ramp} 1540 1390 0 0 0.2 0.2 {}

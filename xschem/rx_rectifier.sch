@@ -117,3 +117,15 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l66 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1620 1230 0 0 {name=l67 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1620 1200 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {holds hold on ref until ref is up} 1540 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MDR W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l69 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -20 1500 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1530 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1500 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {empties ref once vdd falls below it, so that start clamps hold on a return ramp as on the first} -60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MDV W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l73 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 380 1500 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1530 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1500 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {empties vb the same way; a charged vb feeds hold ahead of ref at ff_hot} 340 1390 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 
 **Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s towards vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once before it settles.
 
-The start-up needs s and ng near vss when vdd returns. CS would otherwise hold s about half a volt up after a power-down, clamped there by MS2's drain junction, and ng would keep about 0.35 V on the mirror's gates, so that on a slow return ramp the loop runs weakly from the start, MS2 lifts s with vdd and MS1 never gets its gate drive. Two LVT PMOS with their gates on vdd empty these nodes into vss once vdd falls below them, MS4 (2/0.35 um) on s and MS5 (1/0.35 um) on ng. After 1 us down and 10 us at 0 V, s is back at 4 mV at tt, 98 mV at ss_cold and under 1 mV at ff_hot (power_cycle bench, nominal). Running, MS4 leaks enough to take MS2's copy current, so s sits a little under vdd (0.2 V under at ff_hot, where MS1 still stays off). That copy is most of the start-up's own current, about 3.3 nA at tt and 5.2 nA at ff_hot.
+The start-up needs s and ng near vss when vdd returns. CS would otherwise hold s about half a volt up after a power-down, clamped there by MS2's drain junction, and ng would keep about 0.35 V on the mirror's gates, so that on a slow return ramp the loop runs weakly from the start, MS2 lifts s with vdd and MS1 never gets its gate drive. Two LVT PMOS with their gates on vdd empty these nodes into vss once vdd falls below them, MS4 (2/0.35 um) on s and MS5 (1/0.35 um) on ng. A third, MS6 on the output node no, serves the rectifier's start-up (below). After 1 us down and 10 us at 0 V, s is back at 4 mV at tt, 98 mV at ss_cold and under 1 mV at ff_hot (power_cycle bench, nominal). Running, MS4 leaks enough to take MS2's copy current, so s sits a little under vdd (0.2 V under at ff_hot, where MS1 still stays off). That copy is most of the start-up's own current, about 3.3 nA at tt and 5.2 nA at ff_hot.
 
 | Figure (bench bias) | tt | ss_cold | ff_hot | ff, 1.62 V, 70 C |
 |---|---|---|---|---|
@@ -53,6 +53,8 @@ Under a burst the time average of each exponential diode current rises. The sink
 Two things set the sizes. The pump node and hold are two slow poles, each about C·n·UT/I. The pump node carries the big coupling capacitor, so M1 draws three times the hold current (through M8) and the pump node settles three times faster. The diode size trades rise against match. Larger diodes match better, but their capacitance divides the swing between pump and hold and between pump and vb, and the rise falls faster than the sigma does (see the rectifier's design notes). At 4/1 um each diode has about 2.2 mV of threshold sigma (a run of single devices over 20 samples at tt). The sinks are standard nfet_01v8 at 4/8 um (0.6 mV), because a sink's mismatch moves hold by twice its threshold error.
 
 **Start-up.** The four sinks put about 190 um2 of gate on ref, which the replica's nanoamperes would take tens of microseconds to charge. A start node, carried up with vdd by a 3 um square MIM, turns on a follower (MSF) from vdd into ref and a clear device (MSC) from hold to ref. MSN, an NMOS on ref, pulls start down against MSP, a quarter of the port current, once ref is within about 55 mV of its operating level, and then both devices are off. While start is high, hold is tied to ref, so the level shifter sees a balanced input through the ramp. The bias mirrors are 1 um long, so the port charges little gate after the ramp (about 7 um2 in the rectifier against 32 um2 in the first cut).
+
+The start node only clamps hold well if ref starts near vss. After a power-down ref would keep about 0.3 V on its sink gates and vb about 0.35 V on CB, so that on a 10 us return ramp MSC got too little gate drive over ref, hold rose 0.2 V and more above it, and wake rose once the level shifter's bias detector let go. Two pfet_01v8_lvt of 1/0.35 um with their gates on vdd, MDR on ref and MDV on vb, empty these nodes into vss once vdd falls below them, and MS6 in rx_bias does the same for the output diode's node no, whose charge would otherwise bring the bias ports up early at ff_hot. After 1 us down and 10 us at 0 V, ref is back at 50 mV at tt, 172 mV at ss_cold and 0 at ff_hot, and no wake comes without input on the 10 us return ramp at any corner (power_cycle, nominal). Running, all three devices are held off by their gates on vdd.
 
 wake_clr pulls hold to ref through an NMOS. It clears to ref, not to vss, so the diodes never run hard forward and a new burst can wake the receiver straight after DISCHARGE. The wake bench gives a hold within 0.02 mV of ref at the end of DISCHARGE at every corner.
 
@@ -127,9 +129,9 @@ The plan's second cut of the wake path (sigma of the trip less the resting hold 
 - The reference starts its current too late on a slow ramp because its current rises with the supply, not because of headroom. Eight cuts of rx_bias did not flatten that slope without breaking the 10 us start-up (design note on the bias reference).
 
 The rows these leave open:
-- H250 - T misses 10 mV at ff_hot in 10 of 20 samples (wake_margin_250, worst 0.0 mV), and wake_time misses 5 us in 5 of the 40 bursts there, all five the burst that starts during DISCHARGE, in the clean-clone sign-off run of commit 7c073c0. The table above shows the interval for the mean trip empty at ff_hot. A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply. The rise falls with the diodes' own capacitance, so area alone does not buy match. An offset-cancelled comparison is the likely way on.
+- H250 - T misses 10 mV at ff_hot in 7 of 20 samples (wake_margin_250, worst 4.4 mV), and the worst wake time there is 4.79 us, 0.2 us inside the limit (signoff sim of the wake rows over 20 samples on the netlists with the power-down devices). Those devices shift the mismatch draws of every device after them, so these are not the samples of the clean-clone sign-off run of commit 7c073c0, where the same circuit missed 10 mV in 10 of 20 samples (worst 0.0 mV) and 5 us in 5 of the 40 bursts, all five the burst that starts during DISCHARGE. The nominal wake times at ff_hot moved by under 7 ns. The table above shows the interval for the mean trip empty at ff_hot. A second doubler stage does not fit at ss_cold, where vb sits at 1.32 V of the 1.62 V supply. The rise falls with the diodes' own capacitance, so area alone does not buy match. An offset-cancelled comparison is the likely way on.
 - After the supply ramp, power_up_wake is missed at tt and ss_cold (no wake within 8 us). vb and the pump node charge on MB2's 24 nA until about 27 us at tt, so hold sits below ref when the burst comes. A cut that primed vb during the ramp met the row at tt and ss_cold but missed it at ff_hot and was taken out (design note on the power-up wake). During a 10 us ramp wake stays low at every corner.
-- A 1 ms ramp raises wake during the ramp at tt and ff_hot, because the MIM-held start nodes see almost no current on so slow a ramp (power_up_slow).
+- A 1 ms ramp raises wake during the ramp at tt and ff_hot, because the MIM-held start nodes see almost no current on so slow a ramp (power_up_slow). A 1 ms return ramp after a power-down raises it at every corner, ss_cold included (power_cycle, nominal).
 - Under a 100 mV burst the hold takes about 5 us to reach 95% of its settled level at tt (a trace of false_wake, nominal), against the plan's 2 us at the lowest bias. It peaks 7 to 8 us into the burst and then sags by about 0.1 mV/us, so false_wake runs 8 us of burst and prints the slope of its last 2 us beside H100.
 - The level shifter draws 36.5 nA and the rectifier 29.9 nA at tt. Standby is still under half its 200 nA limit.
 - wake_trip and wake take sigma from benches/trip_sigma.ctl, which holds the first cut's measured 6.7 mV. The hold's time to the sample's trip plus 4 sigma is read on its mean over each 50 ns wavelet period. With 26.8 mV of overdrive it is often not reached within 5 us at ff_hot, and the bench then reads 5.1 us.
