@@ -379,8 +379,6 @@ The second-cut wake path as designed (the level shifter's second cut beside the 
 Power-down and return
 ---------------------
 
-These cases power the receiver down for 10 us after it has settled and bring it back, which the bias and power_up benches, starting every run from 0 V, do not do.
-
 .. list-table::
    :header-rows: 1
 
@@ -388,11 +386,11 @@ These cases power the receiver down for 10 us after it has settled and bring it 
      - Severity
      - Fix
      - Covering run
-   * - L1 on a 1 ms return ramp rx_bias stays near zero current at tt and ss_cold, because its start-up node s keeps about 0.45 V through the power-down
+   * - L1 after a power-down, rx_bias stays near zero current on a 1 ms return ramp at tt and ss_cold, because its start-up node s keeps 0.45 V
      - serious
-     - MS4 and MS5 empty s and ng into vss while vdd is down
+     - MS4 and MS5 empty s and ng while vdd is down
      - power_cycle (power_cycle_slow_bias, power_cycle_slow_wake)
-   * - L2 on a 10 us return ramp wake rises once without input at every corner, because ref, vb and rx_bias's node no keep their charge and the start clamp cannot hold hold on ref
+   * - L2 on a 10 us return ramp wake rises without input at every corner, because ref, vb and rx_bias's node no keep their charge
      - serious
      - MDR, MDV and MS6 empty those nodes while vdd is down
      - power_cycle (power_cycle_quiet)

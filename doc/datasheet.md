@@ -8,7 +8,7 @@ The picture shows the drawn core cells (rx_amp_stage1, two rx_amp_stage and rx_e
 
 ## Operation
 
-While asleep, only the bias reference (rx_bias), the rectifier (rx_rectifier) and the level shifter (rx_level_shifter) draw current. The rectifier pumps the wavelets at rx_in onto a hold capacitor, and the level shifter asserts wake when hold rises a trip of about 30 mV above its replica ref. On nominal devices a 250 mV burst wakes a settled receiver within 5 us at every corner (1.8 to 2.7 us in the wake curve), and a 100 mV burst never does. At ff_hot the margin is thin under mismatch. The 20 samples of the sign-off wake within 4.79 us, but an earlier set of 20 samples of the same circuit, drawn before three start-up devices shifted the draws, had bursts that took longer than 5 us, a first burst from sleep included.
+While asleep, only the bias reference (rx_bias), the rectifier (rx_rectifier) and the level shifter (rx_level_shifter) draw current. The rectifier pumps the wavelets at rx_in onto a hold capacitor, and the level shifter asserts wake when hold rises a trip of about 30 mV above its replica ref. On nominal devices a 250 mV burst wakes a settled receiver within 5 us at every corner (1.8 to 2.7 us in the wake curve), and a 100 mV burst never does. At ff_hot the margin is thin under mismatch. The 20 samples of the sign-off wake within 4.79 us, but an earlier set of 20 samples, drawn before the devices that empty the wake path's nodes at power-down were added and shifted the draws, had bursts that took longer than 5 us, a first burst from sleep included.
 
 wake sets a latch that starts the 50 MHz clock of the sequencer. The sequencer precharges the amplifier for 5 cycles: each of its three capacitively coupled inverter stages is shorted input to output, so it settles at its own trip point, and a small PMOS skews stage 1 away from that point so that noise cannot fire it. After one settling cycle the chain listens. Each wavelet flips the chain, the envelope detector raises det, and the sequencer samples det with one flop, pulses rx_edge for one cycle and toggles rx_data. The first data wavelet may reach rx_in 200 ns after wake (the packet bench sends it 190 ns after wake), and its rx_edge follows one to two clock cycles later. The frame ends after 128 cycles without a wavelet, after 250 cycles (5 us) in all, or on a stuck detector. The sequencer then discharges hold for 16 cycles with wake_clr and returns to sleep, unless a burst is still present, in which case it precharges again.
 
