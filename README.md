@@ -132,7 +132,7 @@ make packet    # main job: the packet bench at tt, printing the bits sent and re
 make test      # unit tests, then signoff/pending, then the whole sign-off of every configuration
 ```
 
-`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/` and `make picture` renders `doc/layout.png`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (recorded in `doc/crossings.md`). A crossing that once missed a row keeps that row in `signoff/crossings.toml`, which CI signs off beside the others. `make curves` runs the transistor-level sweeps behind the datasheet's curves into `doc/curves/`, `make window` collects the wake window from the last sign-off run, `make sweeps` runs the behavioural model at tt, ss_cold and ff_hot on parameters from its own block runs at each corner (tables in `doc/sweeps/`, described in `doc/sweeps.md`), and `make plots` draws the curves. `make sequencer-flow` runs the sequencer through the OpenROAD flow alone. `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`. On a clean clone of commit cd88e86, with an empty HOME, it took 31 min 4 s on 8 cores (beawick's spec phase 1,681 s, planted faults 85 s, the crossing configuration 68 s), a minute over its 30 minute aim. The design note on sign-off time gives what the runs cost and how they were shortened from 35 min 31 s.
+`CORNER=ss_cold make packet` runs another corner. `make layout` draws the core into `build/layout/` and `make picture` renders `doc/layout.png`. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (recorded in `doc/crossings.md`). A crossing that once missed a row keeps that row in `signoff/crossings.toml`, which CI signs off beside the others. `make curves` runs the transistor-level sweeps behind the datasheet's curves into `doc/curves/`, `make window` collects the wake window from the last sign-off run, `make sweeps` runs the behavioural model at tt, ss_cold and ff_hot on parameters from its own block runs at each corner (tables in `doc/sweeps/`, described in `doc/sweeps.md`), and `make plots` draws the curves. `make sequencer-flow` runs the sequencer through the OpenROAD flow alone. `.ci/run` installs what is missing, builds every netlist, the layout and the sequencer from source and runs `make test`. On a clean clone of commit 2172669, with an empty HOME, it took 30 min 9 s on 8 cores (beawick's spec phase 1,590 s, planted faults 90 s, the crossing configuration 89 s), just over its 30 minute aim, and 31 min 4 s for commit cd88e86. The design note on sign-off time gives what the runs cost and how they were shortened from 35 min 31 s.
 
 | Folder | Contents |
 |---|---|

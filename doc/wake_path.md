@@ -23,7 +23,7 @@ rx_bias (`.subckt rx_bias vdd vss bias_r bias_l`) replaces the first cut's diode
 
 **Start-up.** The loop also rests at zero current. An LVT NMOS leak (MS3, gate on vss) pulls node s low, and a 6 x 6 um MIM capacitor (CS) holds s low while vdd ramps. While s is low, MS1 (pfet_01v8 0.42/1 um) injects current into the mirror's diode ng. Once branch A conducts, MS2, a small copy of the pair's diode, lifts s towards vdd and turns MS1 off. The zero state is therefore not a DC solution, and the bench's .dc sweep starts on the running state. The injector drives the loop past its operating point during a 10 us ramp, and bias_r then rings once before it settles.
 
-The start-up needs s and ng near vss when vdd returns. CS would otherwise hold s about half a volt up after a power-down, clamped there by MS2's drain junction, and ng would keep about 0.35 V on the mirror's gates, so that on a slow return ramp the loop runs weakly from the start, MS2 lifts s with vdd and MS1 never gets its gate drive. Two LVT PMOS with their gates on vdd empty these nodes into vss once vdd falls below them, MS4 (2/0.35 um) on s and MS5 (1/0.35 um) on ng. A third, MS6 on the output node no, serves the rectifier's start-up (below). After 1 us down and 10 us at 0 V, s is back at 4 mV at tt, 98 mV at ss_cold and under 1 mV at ff_hot (power_cycle bench, nominal). Running, MS4 leaks enough to take MS2's copy current, so s sits a little under vdd (0.2 V under at ff_hot, where MS1 still stays off). That copy is most of the start-up's own current, about 3.3 nA at tt and 5.2 nA at ff_hot.
+The start-up needs s and ng near vss when vdd returns. CS would otherwise hold s about half a volt up after a power-down, clamped there by MS2's drain junction, and ng would keep about 0.35 V on the mirror's gates, so that on a slow return ramp the loop runs weakly from the start, MS2 lifts s with vdd and MS1 never gets its gate drive. Two LVT PMOS with their gates on vdd empty these nodes into vss once vdd falls below them, MS4 (2/0.35 um) on s and MS5 (1/0.35 um) on ng. A third, MS6 on the output node no, serves the rectifier's start-up (below). After 1 us down and 10 us at 0 V, s is back at 4 mV at tt, 98 mV at ss_cold and under 1 mV at ff_hot (power_cycle bench, nominal). Running, MS4 leaks enough to take MS2's copy current, so s sits a little under vdd (0.2 V under at ff_hot in a scratch deck of rx_bias alone, where MS1 still stays off). That copy is most of the start-up's own current, about 3.3 nA at tt and 5.2 nA at ff_hot (the bias bench's own current with and without MS4 and MS5).
 
 | Figure (bench bias) | tt | ss_cold | ff_hot | ff, 1.62 V, 70 C |
 |---|---|---|---|---|
