@@ -53,11 +53,7 @@ tran 0.1n 8.2u
 
 * rising wake edges across half of vdd
 let above = v(wake) gt (v(vdd)/2)
-let points = length(above)
-let now = above[1,points-1]
-let before = above[0,points-2]
-let edges = above[0] + mean(now*(1-before))*(points-1)
-echo "wake_edges = $&edges"
+source $ROOT/benches/wake_edges.ctl
 
 meas tran pin_max max v(rx_in) from=0.2u to=8.2u
 meas tran pin_min min v(rx_in) from=0.2u to=8.2u

@@ -66,11 +66,7 @@ let run_end = burst_at + 8e-6
 * Counted once vdd passes 0.1 V, because below that wake and vdd are a few millivolts and
 * their order is noise.
 let above = (v(wake) gt (v(vdd)/2)) * (time gt down_at) * (time lt burst_at) * (v(vdd) gt 0.1)
-let points = length(above)
-let now = above[1,points-1]
-let before = above[0,points-2]
-let edges = above[0] + mean(now*(1-before))*(points-1)
-echo "wake_edges = $&edges"
+source $ROOT/benches/wake_edges.ctl
 meas tran wake_peak_cycle max v(wake) from=$&down_at to=$&burst_at
 echo "wake_peak_after_down = $&wake_peak_cycle"
 

@@ -51,11 +51,7 @@ let run_end = burst_at + 8e-6
 * Counted once vdd passes 0.1 V, because below that the first time steps put wake and vdd
 * at a few femtovolts and their order is noise.
 let above = (v(wake) gt (v(vdd)/2)) * (time lt burst_at) * (v(vdd) gt 0.1)
-let points = length(above)
-let now = above[1,points-1]
-let before = above[0,points-2]
-let edges = above[0] + mean(now*(1-before))*(points-1)
-echo "wake_edges = $&edges"
+source $ROOT/benches/wake_edges.ctl
 
 meas tran wake_peak_ramp max v(wake) from=0 to=$&burst_at
 echo "wake_peak_before_burst = $&wake_peak_ramp"
